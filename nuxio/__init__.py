@@ -1,0 +1,1 @@
+"""Nuxio thick-oxide row cells for IHP SG13G2."""
