@@ -1,0 +1,4 @@
+* TAP: ties the VDD33 NWell band and the substrate of its row
+.SUBCKT TAP VDD33 VSS
+*.PININFO VDD33:B VSS:B
+.ENDS

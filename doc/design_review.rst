@@ -1,0 +1,107 @@
+Design review
+=============
+
+The library plan was reviewed before any cell was drawn, by three readers who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and its specification added four cases. Every finding that held is kept here with its fix and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A pass-gate shifter core sinks its pull-down current through the driver of A. Driven by sg13g2_inv_1, XB took 3.38 ns to fall at the slow corner (1.59 ns from an ideal ramp) and 8.8 ns at the skew corner (1.00 ns), and one sizing never flipped. Liberty from an ideal ramp cannot show this.
+     - breaks use
+     - The LSUP core takes A on gates only. Its complement comes from an sg13_lv inverter on VDD12 inside a VDD12 island.
+     - Flip bench at slow, cold and skew, driven by sg13g2_inv_1. Not built yet: it comes with LSUP_X1 (pending ``checks:flip``).
+   * - 2
+     - No single threshold lets LSDN_X1 receive both levels. With a first stage on VDD12 the switching point lay between 0.52 and 0.76 V over the corners, so a 3.3 V low of 0.8 V read as high, while 1.2 V signalling needs a threshold below 0.70 V.
+     - breaks 3.3 V receive
+     - LSDN_X1 has a SEL33 pin in the 3.3 V domain that selects a stage on VDD33 or a stage on VDD12 and gates the other off.
+     - Receiver bench in both modes at every corner. Not built yet: it comes with LSDN_X1 (pending ``checks:receiver`` and the ``lsdn_x1_threshold`` rows).
+   * - 3
+     - The flip corner of the plan was not the hardest. With 0.52 um pull-downs the core flipped in 55 ns at sf, -40 C, 3.6 V and never at ss, -40 C, 3.6 V. Leakage had been taken at -40 C, where it is 10 fA per micron against 210 pA at 125 C.
+     - degrades flip and leakage figures
+     - The cold corner (ss, -40 C, 1.08 V, 3.6 V) joins the flip and core-off benches, leakage is taken at ff and 125 C, and the flip limit lies between the worst nominal flip and the half-width flip.
+     - The corners stand in signoff/nuxio.limits.toml. The flip bench, the leakage bench and the half-width fault are not built yet (pending ``checks:flip``, ``nuxio:spec:leakage``, ``faults:lsup_half_width``).
+   * - 4
+     - The overstress check could pass a broken pin-domain entry. In LSDN_X1 the 3.3 V level enters only through A, so if A were read as 1.2 V (a default or a garbled entry) an sg13_lv input NMOS would pass with 3.6 V on its gate.
+     - breaks overstress protection
+     - Every port carries a numeric highest voltage apart from its Liberty domain. A missing port value or a net left unresolved by the propagation fails the check.
+     - Overstress tests with a garbled and a missing entry, and the fault that turns LSDN_X1's input NMOS into sg13_lv. Not built yet (pending ``checks:overstress``, ``faults:lsdn_lv_input``).
+   * - 5
+     - Isolation built on a running shifter core drew crossover current with the core off. At VDD12 = 0 V and A = 0.7 V it drew 8.2 uA from VDD33 at ff, -40 C and 2.1 uA at ss, 125 C.
+     - degrades the core-off figure
+     - ISOLO and ISOHI are 3.3 V clamps whose A stack is cut by the control, and LSUPEN cuts both pull-down paths.
+     - Core-off bench with the static current limit at every corner. Not built yet (pending ``checks:coreoff`` and the ``coreoff_current`` rows).
+   * - 6
+     - A horizontal Metal2 VDD12 rail cuts every vertical Metal2 track. A Via1 on track 1 (y = 0.42 um) needs a Metal2 pad up to 0.52 um, which leaves 0.17 um to a rail at 0.69 um against 0.21 um for M2.b.
+     - may break routing
+     - VDD12 enters a cell on a vertical Metal2 pin with a Via2 and a Metal3 landing on track 6, where the block draws a Metal3 rail.
+     - The LEF writer demands two Via1 access points on every Metal1 signal pin, off the VDD12 column (tests/test_lef.py). The routed check of the block is not built yet (pending ``nuxio:routed``).
+   * - 7
+     - The energy reference was off by a factor of 3.3 and the goal lay below the floor. The probe integrated current, not current times voltage: the kit's sg13g2_LevelUp draws 391 fJ per transition from 3.3 V at 10 fF (typical), not 119 fJ.
+     - degrades a figure and its comparison
+     - Energy is the integral of current times supply voltage, per supply pin, with the kit's LevelUp and inverter in the same bench.
+     - Energy bench, with one point against a hand calculation of C V^2. Not built yet (pending ``checks:energy``).
+   * - 8
+     - The flow's defaults insert and remove buffers across domains. Timing-driven placement removes the lanes' BUF_X2, and port buffering puts a 3.3 V buffer on 1.2 V ports, whose hv inverter trips at 1.45 to 1.55 V and never reads a 1.2 V high.
+     - breaks the block
+     - Port buffering and timing-driven buffer removal are off, every lane instance is dont_touch, and Liberty marks shifters and clamps.
+     - Block netlist check against block/lanes.v. Not built yet (pending ``checks:block_netlist``).
+   * - 9
+     - The pull-up lane had the wrong sense. ISOHI(PUEN, ISO) gives PU_N = 1 for PUEN = 1, so the pull-up is off when it is asked for.
+     - breaks the block's function
+     - PU_N = !(PUEN & !ISO), from LSUPEN (EN_N = ISO) and INV_X4.
+     - Block function bench over every vector with ISO at 0 and 1. Not built yet (pending ``checks:block_function``).
+   * - 10
+     - CI could not end within 60 minutes on 2 cores. The stage budgets added up to 58 minutes on 8 cores, so 100 minutes on 2.
+     - blocks CI
+     - Stage budgets with a time-out each, faults that rebuild only their own cell, and stage times measured on every change of the flow. The total was first cut to 37 minutes and then to 20 (second review, case 4).
+     - doc/ci_budget.md, with the run that made each time. The .ci/run stages have their own time-outs.
+   * - 11
+     - Every rule case would fail on density markers. run_drc.py with its defaults reported 9 global density rules on a single cell, each marker covering the whole layout.
+     - blocks CI
+     - The rule cases run with the density rules off.
+     - tests/test_rule_cases.py, one run_drc.py run with ``--no_density``.
+
+Second review
+-------------
+
+The four cases were found by reading the plan. Each was checked with the shortest simulation that would show it, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``python3 -m nuxio.review`` on build/extracted/INV_X1.spice) on the commit that added this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the core off, a floating shifter output drives ungated lane gates and the LSDN VDD33 stages. As its input was swept across the rail, INV_X1 drew a peak of 85 uA from VDD33 at typ, 100 uA at cold, 124 uA at skew, 106 uA at fast and 147 uA at fast_cold. The isolated outputs still hold and every per-cell row passes while the always-on supply feeds hundreds of microamps.
+     - degrades the core-off figure
+     - TXD, OE and SEL33 are to be shifted by enable-gated shifters (EN_N = ISO) in the lanes, with the plain LSUP cells kept for an always-powered test path. A whole-block row limits the VDD33 current to 1 uA with VDD12 = 0 V and ISO = 1 at every corner.
+     - Row ``block_coreoff_current`` in signoff/nuxio.limits.toml. The lanes and their core-off bench are not built yet (pending ``nuxio:spec:block_coreoff_current``).
+   * - R2
+     - The only skewed corner was sf, which raises an inverter's threshold. The fs skew lowers it and stood in no row. INV_X1's switching point fell to 0.460 of VDD12 and 0.395 of VDD33 at fs, -40 C, below the lowest of the six corners of the plan (0.470 and 0.406, at fast_cold).
+     - may break the receive window
+     - Corners fs_cold and fs_hot (fs, VDD12 = 1.08 V, VDD33 = 3.00 V, at -40 C and 125 C) join the corner table, so both threshold rows hold there too.
+     - Rows ``lsdn_x1_threshold_33`` and ``lsdn_x1_threshold_12`` at every corner. LSDN_X1 and the receiver bench are not built yet (pending).
+   * - R3
+     - The 1.2 V receive delay was limited at the slow corner (125 C) only, but a thick-oxide stage on 1.08 V is slower when cold. INV_X1 on 1.08 V into 10 fF rose in 984 ps at cold (-40 C) against 719 ps at slow (125 C). Its fall was faster when cold (261 ps against 366 ps).
+     - may break 1.2 V receive timing
+     - The 0.8 ns limit of the 1.2 V mode holds at slow, cold, skew and fs_cold, for both edges.
+     - Row ``lsdn_x1_delay_12``. LSDN_X1 and its timing bench are not built yet (pending).
+   * - R4
+     - The stage budgets added up to 37 minutes on 8 cores. At two to three times slower on 2 cores that is 74 to 111 minutes, against 60.
+     - blocks CI once the library is complete
+     - The total on 8 cores is held to 20 minutes, with a budget per stage, by cutting repeated simulation and rebuilds. Every check, corner and fault stays.
+     - doc/ci_budget.md records each stage on 8 cores and under ``taskset -c 0,1``. The total can be judged only once every cell, fault and the block run in CI (pending ``budget:ci_total``).

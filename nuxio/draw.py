@@ -1,0 +1,231 @@
+"""Drawing primitives over klayout.db for the row template of the rule table."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from nuxio.layers import LAYERS
+from nuxio.rules import table
+
+DBU = 0.001
+
+
+class DrawError(Exception):
+    pass
+
+
+@dataclass
+class Box:
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    @property
+    def width(self):
+        return round(self.right - self.left, 4)
+
+    @property
+    def height(self):
+        return round(self.top - self.bottom, 4)
+
+    @property
+    def centre(self):
+        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def union(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+
+@dataclass
+class Mos:
+    """Placed transistor: its activ, gate and contact columns."""
+    activ: Box
+    gate: Box
+    source: Box
+    drain: Box
+
+
+class Cell:
+    def __init__(self, name, sites):
+        self.rules = table()
+        self.template = self.rules.template
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * self.template["site_width"], 4)
+        self.height = self.template["height"]
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.pins = {}
+
+    # UNITS
+
+    def units(self, value):
+        grid = self.rules.grid
+        steps = value / grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise DrawError(f"{self.name}: {value} um is off the {grid} um grid")
+        return int(round(value / DBU))
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def rect(self, layer, box):
+        if box.width <= 0 or box.height <= 0:
+            raise DrawError(f"{self.name}: empty {layer} box {box}")
+        shape = db.Box(self.units(box.left), self.units(box.bottom),
+                       self.units(box.right), self.units(box.top))
+        self.top.shapes(self.layer(layer)).insert(shape)
+        return box
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layer(layer + ".text")).insert(
+            db.Text(text, db.Trans(self.units(self.rules.snap(x)), self.units(self.rules.snap(y)))))
+
+    # ROW FRAME
+
+    def frame(self, nwell=True):
+        """Boundary, rails, NWell band and ThickGateOx of a row cell."""
+        half = self.template["rail_width"] / 2
+        self.rect("Boundary", Box(0, 0, self.width, self.height))
+        self.rect("ThickGateOx", Box(0, 0, self.width, self.height))
+        if nwell:
+            self.rect("NWell", Box(0, self.template["nwell_bottom"], self.width,
+                                   self.height + self.template["nwell_extension"]))
+        self.pin("Metal1", "VSS", Box(0, -half, self.width, half))
+        self.pin("Metal1", "VDD33", Box(0, self.height - half, self.width, self.height + half))
+
+    def pin(self, layer, name, box, label_at=None):
+        self.rect(layer, box)
+        self.rect(layer + ".pin", box)
+        x, y = label_at or box.centre
+        self.label(layer, name, x, y)
+        self.pins.setdefault(name, []).append((layer, box))
+        return box
+
+    # TRACKS
+
+    def track_y(self, index):
+        return round(index * self.template["track_pitch"], 4)
+
+    def column_x(self, index):
+        return round(self.template["m2_offset"] + index * self.template["m2_pitch"], 4)
+
+    def via_landing(self, x, y):
+        """Smallest Metal1 box that holds a Via1 at (x, y) with its enclosure."""
+        half = self.rules["V1.a"] / 2 + self.rules["V1.c"]
+        return Box(x - half, y - half, x + half, y + half)
+
+    # CONTACTS
+
+    def contact_count(self, span):
+        size, space = self.rules["Cnt.a"], self.rules["Cnt.b"]
+        count = int(math.floor((span + space) / (size + space) + 1e-9))
+        if count < 1:
+            raise DrawError(f"{self.name}: no room for a contact in {span} um")
+        return count
+
+    def contact_column(self, x, bottom, top):
+        """Contacts centred on x, spread over [bottom, top]; returns the box they fill."""
+        size, space = self.rules["Cnt.a"], self.rules["Cnt.b"]
+        count = self.contact_count(top - bottom)
+        used = count * size + (count - 1) * space
+        start = self.rules.snap((bottom + top - used) / 2)
+        half = size / 2
+        for index in range(count):
+            y = round(start + index * (size + space), 4)
+            self.rect("Cont", Box(x - half, y, x + half, y + size))
+        return Box(x - half, start, x + half, round(start + used, 4))
+
+    def contact_grid(self, box):
+        """Contacts filling an Activ box with the Activ enclosure; returns their extent."""
+        inner = box.grown(-self.rules["Cnt.c"])
+        size, space = self.rules["Cnt.a"], self.rules["Cnt.b"]
+        columns = self.contact_count(inner.width)
+        used_x = columns * size + (columns - 1) * space
+        left = self.rules.snap((inner.left + inner.right - used_x) / 2)
+        extent = None
+        for index in range(columns):
+            x = round(left + size / 2 + index * (size + space), 4)
+            column = self.contact_column(x, inner.bottom, inner.top)
+            extent = column if extent is None else extent.union(column)
+        return extent
+
+    def metal_over(self, contacts, endcap_vertical=True):
+        """Metal1 over a contact group with the Metal1 end-cap enclosure on the ends."""
+        cap = self.rules["M1.c1"]
+        side = self.rules["M1.c"]
+        if endcap_vertical:
+            return contacts.grown(side, cap)
+        return contacts.grown(cap, side)
+
+    # DEVICES
+
+    def mos(self, kind, gate_x, bottom, width, length=None):
+        """Thick-oxide transistor with vertical gate at gate_x and Activ from bottom up by width."""
+        if kind not in ("nmos", "pmos"):
+            raise DrawError(f"{self.name}: unknown device kind {kind}")
+        rules = self.rules
+        length = length or (rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"])
+        if length < (rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"]):
+            raise DrawError(f"{self.name}: {kind} length {length} below the kit minimum")
+        reach = rules.snap_up(max(rules["Act.c"], rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"]))
+        top = round(bottom + width, 4)
+        gate_left = round(gate_x - length / 2, 4)
+        gate_right = round(gate_x + length / 2, 4)
+        activ = self.rect("Activ", Box(gate_left - reach, bottom, gate_right + reach, top))
+        gate = Box(gate_left, bottom, gate_right, top)
+        self.rect("GatPoly", gate.grown(0, rules["Gat.c"]))
+
+        offset = rules["Cnt.f"] + rules["Cnt.a"] / 2
+        span_bottom = bottom + rules["Cnt.c"]
+        span_top = top - rules["Cnt.c"]
+        source = self.contact_column(round(gate_left - offset, 4), span_bottom, span_top)
+        drain = self.contact_column(round(gate_right + offset, 4), span_bottom, span_top)
+
+        if kind == "pmos":
+            implant = activ.grown(rules["pSD.c"]).union(gate.grown(rules["pSD.i1"]))
+            self.rect("pSD", implant)
+        return Mos(activ, gate, source, drain)
+
+    def poly_contact(self, x, y):
+        """Contact on GatPoly with its enclosure; returns the contact box."""
+        half = self.rules["Cnt.a"] / 2
+        contact = self.rect("Cont", Box(x - half, y - half, x + half, y + half))
+        self.rect("GatPoly", contact.grown(self.rules["Cnt.d"]))
+        return contact
+
+    def ntap(self, box):
+        """N+ Activ well tie with a contact grid; returns the contacts' extent."""
+        self.rect("Activ", box)
+        return self.contact_grid(box)
+
+    def ptap(self, box):
+        """P+ Activ substrate tie with a contact grid; returns the contacts' extent."""
+        self.rect("Activ", box)
+        self.rect("pSD", box.grown(self.rules.snap_up(max(self.rules["pSD.c1"],
+                                                          self.rules["Cnt.g2"] - self.rules["Cnt.c"]))))
+        return self.contact_grid(box)
+
+    # OUTPUT
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        for name in ("Metal1", "Metal2", "Metal3", "GatPoly", "Activ", "pSD", "NWell", "ThickGateOx"):
+            index = self.layer(name)
+            merged = db.Region(self.top.shapes(index))
+            merged.merge()
+            self.top.shapes(index).clear()
+            self.top.shapes(index).insert(merged)
+        self.layout.write(str(path))
+        return path

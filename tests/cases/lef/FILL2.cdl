@@ -1,0 +1,3 @@
+.SUBCKT FILL2 VDD33 VSS
+*.PININFO VDD33:B VSS:B
+.ENDS

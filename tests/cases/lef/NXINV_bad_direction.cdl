@@ -1,0 +1,3 @@
+.SUBCKT NXINV Y A VDD33 VSS
+*.PININFO A:X Y:O VDD33:B VSS:B
+.ENDS
