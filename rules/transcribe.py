@@ -192,15 +192,17 @@ def transcribe(values, docs, deck=None):
         if section:
             sections.setdefault(prefix(name), section)
 
+    deck = deck or {}
     entries = []
     for name, kind, layers in RULES:
         if kind not in KINDS:
             raise TranscribeError(f"{name}: unknown kind {kind}")
-        deck = deck or {}
         if name in docs:
             section, description, doc_value = docs[name]
+            stated = "documents give"
         elif name in deck:
             section, (description, doc_value) = None, deck[name]
+            stated = "the extra-rules deck checks"
         else:
             raise TranscribeError(f"{name}: not in the kit's rule documents or deck")
         section = section or sections.get(prefix(name))
@@ -210,20 +212,28 @@ def transcribe(values, docs, deck=None):
         value, source = None, None
         for key in json_keys(name):
             if key in values:
-                value, source = parse_number(values[key], f"{name} ({key})"), "values"
+                raw = values[key]
+                if isinstance(raw, bool) or not isinstance(raw, (int, float)):
+                    raise TranscribeError(f"{name} ({key}): value {raw!r} is not a number")
+                value, source = float(raw), "values"
                 break
         if value is None:
             value, source = parse_number(doc_value, f"{name} in the rule documents"), "documents"
         elif doc_value not in ("", "-"):
             documented = parse_number(doc_value, f"{name} in the rule documents")
             if abs(documented - value) > 1e-9:
-                raise TranscribeError(f"{name}: value file gives {value}, documents give {documented}")
+                raise TranscribeError(f"{name}: value file gives {value}, {stated} {documented}")
         if value < 0:
             raise TranscribeError(f"{name}: negative value {value}")
         if kind != "area" and abs(snap(value) - value) > 1e-9:
             raise TranscribeError(f"{name}: value {value} is off the {GRID} um grid")
+        if name in deck and source == "values":
+            typed = parse_number(deck[name][1], f"{name} in the extra-rules deck")
+            if abs(typed - value) > 1e-9:
+                raise TranscribeError(f"{name}: value file gives {value}, the extra-rules deck checks {typed}")
 
-        bound = "max" if description.lower().startswith("max") else "min"
+        opening = description.lower()
+        bound = "exact" if opening.startswith("min. and max.") else "max" if opening.startswith("max") else "min"
         entries.append({
             "name": name, "section": section, "kind": kind, "bound": bound,
             "layers": layers, "value": value, "source": source, "description": description,
@@ -238,7 +248,7 @@ def template(entries):
     # the band reaches past the top edge far enough to enclose a tie kept TGO.a inside the cell
     nwell_extension = snap(value["NW.e1"] - value["TGO.a"])
     reach = min(value["LU.a"], value["LU.b"])
-    # a device halfway between two ties, one row height off their centre, stays within reach
+    # a device halfway between two ties stays within reach, with a row height spent on its offset across the row
     tap_pitch = snap(int((2 * reach - height) / SITE_WIDTH + 1e-9) * SITE_WIDTH)
     return {
         "grid": GRID,
