@@ -40,7 +40,7 @@ pytest:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 
 test: pytest
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=3 tests
 
 # SIGN-OFF
 signoff: all
