@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-The four cases were found by reading the plan. Each was checked with the shortest simulation that would show it, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``python3 -m nuxio.review`` on build/extracted/INV_X1.spice) on the commit that added this table.
+The four cases were found by reading the plan. Each was checked with the shortest simulation that would show it, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``signoff extract`` of INV_X1, then ``python3 -m nuxio.review``) on commit 1dafcba.
 
 .. list-table::
    :header-rows: 1

@@ -38,7 +38,7 @@ Run the tests (rule table, rule cases against the kit's deck, LEF writer):
 
     make test
 
-`make views` refreshes the committed LEF in views/lef from a build, and `make rules` transcribes the rule table again.
+`make views` refreshes the committed LEF in views/lef from a build, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
 
 ## Sign-off
 
