@@ -1,10 +1,10 @@
 Design review
 =============
 
-The library plan was reviewed before any cell was drawn, by three readers who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and its specification added four cases. Every finding that held is kept here with its fix and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+This table keeps the findings against the library plan, each with its severity, its fix and the test or run that covers it. The first set hunted three kinds of failure in the plan: ordinary operation, limits and mode changes, and budgets. The second set of four cases was found by reading the plan and its specification. Where the covering test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
-First review
-------------
+First findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ First review
    * - 10
      - CI could not end within 60 minutes on 2 cores. The stage budgets added up to 58 minutes on 8 cores, so 100 minutes on 2.
      - blocks CI
-     - Stage budgets with a time-out each, faults that rebuild only their own cell, and stage times measured on every change of the flow. The total was first cut to 37 minutes and then to 20 (second review, case 4).
+     - Stage budgets with a time-out each, faults that rebuild only their own cell, and stage times measured on every change of the flow. The total was first cut to 37 minutes and then to 20 (case R4).
      - doc/ci_budget.md, with the run that made each time. The .ci/run stages have their own time-outs.
    * - 11
      - Every rule case would fail on density markers. run_drc.py with its defaults reported 9 global density rules on a single cell, each marker covering the whole layout.
@@ -71,10 +71,10 @@ First review
      - The rule cases run with the density rules off.
      - tests/test_rule_cases.py, one run_drc.py run with ``--no_density``.
 
-Second review
--------------
+Second findings
+---------------
 
-The four cases were found by reading the plan. Each was checked with the shortest simulation that would show it, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``signoff extract`` of INV_X1, then ``python3 -m nuxio.review``) on commit 1dafcba.
+The four cases were found by reading the plan. R4 follows from the stage budgets by arithmetic. R1 to R3 were each checked with the shortest simulation that would show them, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``signoff extract`` of INV_X1, then ``python3 -m nuxio.review``) on commit 1dafcba.
 
 .. list-table::
    :header-rows: 1

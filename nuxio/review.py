@@ -27,7 +27,7 @@ def netlist_text(path):
     if not path.is_file():
         raise spice.SpiceError(f"no extracted netlist at {path}; run signoff extract first")
     text = path.read_text()
-    if ".subckt INV_X1" not in text.lower().replace(".SUBCKT", ".subckt") and ".subckt inv_x1" not in text.lower():
+    if ".subckt inv_x1" not in text.lower():
         raise spice.SpiceError(f"{path} holds no INV_X1 subcircuit")
     return text
 
