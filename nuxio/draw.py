@@ -125,48 +125,94 @@ class Cell:
         half = self.rules["V1.a"] / 2 + self.rules["V1.c"]
         return Box(x - half, y - half, x + half, y + half)
 
-    # CONTACTS
+    # CUTS AND ENCLOSURES
 
-    def contact_count(self, span):
-        size, space = self.rules["Cnt.a"], self.rules["Cnt.b"]
+    CUTS = {"Cont": ("Cnt.a", "Cnt.b"), "Via1": ("V1.a", "V1.b"), "Via2": ("V2.a", "V2.b")}
+    # side and end-cap enclosure of a cut by the layer below and above it
+    ENCLOSURES = {
+        ("Metal1", "Cont"): ("M1.c", "M1.c1"),
+        ("Metal1", "Via1"): ("V1.c", "V1.c1"),
+        ("Metal2", "Via1"): ("M2.c", "M2.c1"),
+        ("Metal2", "Via2"): ("V2.c", "V2.c1"),
+        ("Metal3", "Via2"): ("M3.c", "M3.c1"),
+    }
+
+    def cut_count(self, cut, span):
+        size, space = (self.rules[name] for name in self.CUTS[cut])
         count = int(math.floor((span + space) / (size + space) + 1e-9))
         if count < 1:
-            raise DrawError(f"{self.name}: no room for a contact in {span} um")
+            raise DrawError(f"{self.name}: no room for a {cut} in {span} um")
         return count
 
-    def contact_column(self, x, bottom, top):
-        """Contacts centred on x, spread over [bottom, top]; returns the box they fill."""
-        size, space = self.rules["Cnt.a"], self.rules["Cnt.b"]
-        count = self.contact_count(top - bottom)
+    def cut_column(self, cut, x, bottom, top):
+        """Cuts centred on x, spread over [bottom, top]; returns the box they fill."""
+        size, space = (self.rules[name] for name in self.CUTS[cut])
+        count = self.cut_count(cut, top - bottom)
         used = count * size + (count - 1) * space
         start = self.rules.snap((bottom + top - used) / 2)
         half = size / 2
         for index in range(count):
             y = round(start + index * (size + space), 4)
-            self.rect("Cont", Box(x - half, y, x + half, y + size))
+            self.rect(cut, Box(x - half, y, x + half, y + size))
         return Box(x - half, start, x + half, round(start + used, 4))
 
-    def contact_grid(self, box):
-        """Contacts filling an Activ box with the Activ enclosure; returns their extent."""
-        inner = box.grown(-self.rules["Cnt.c"])
-        size, space = self.rules["Cnt.a"], self.rules["Cnt.b"]
-        columns = self.contact_count(inner.width)
+    def cut_grid(self, cut, box):
+        """Cuts filling a box; returns their extent."""
+        size, space = (self.rules[name] for name in self.CUTS[cut])
+        columns = self.cut_count(cut, box.width)
         used_x = columns * size + (columns - 1) * space
-        left = self.rules.snap((inner.left + inner.right - used_x) / 2)
+        left = self.rules.snap((box.left + box.right - used_x) / 2)
         extent = None
         for index in range(columns):
             x = round(left + size / 2 + index * (size + space), 4)
-            column = self.contact_column(x, inner.bottom, inner.top)
+            column = self.cut_column(cut, x, box.bottom, box.top)
             extent = column if extent is None else extent.union(column)
         return extent
 
+    def contact_column(self, x, bottom, top):
+        return self.cut_column("Cont", x, bottom, top)
+
+    def contact_grid(self, box):
+        """Contacts filling an Activ box with the Activ enclosure; returns their extent."""
+        return self.cut_grid("Cont", box.grown(-self.rules["Cnt.c"]))
+
+    def enclosure(self, metal, cut, cuts, endcap_vertical=True):
+        """Metal over a group of cuts, with the end-cap enclosure on the two ends."""
+        side, cap = (self.rules[name] for name in self.ENCLOSURES[(metal, cut)])
+        return cuts.grown(side, cap) if endcap_vertical else cuts.grown(cap, side)
+
     def metal_over(self, contacts, endcap_vertical=True):
-        """Metal1 over a contact group with the Metal1 end-cap enclosure on the ends."""
-        cap = self.rules["M1.c1"]
-        side = self.rules["M1.c"]
-        if endcap_vertical:
-            return contacts.grown(side, cap)
-        return contacts.grown(cap, side)
+        return self.enclosure("Metal1", "Cont", contacts, endcap_vertical)
+
+    def via(self, cut, x, y):
+        """One cut centred on (x, y)."""
+        half = self.rules[self.CUTS[cut][0]] / 2
+        return self.rect(cut, Box(x - half, y - half, x + half, y + half))
+
+    # VDD12 PIN
+
+    def vdd12_pin(self, column, bottom, top):
+        """Vertical Metal2 VDD12 pin on a Metal2 track, with a Via2 and a Metal3 landing on the VDD12 track."""
+        rules, template = self.rules, self.template
+        x, y = self.column_x(column), template["vdd12_y"]
+        via = self.via("Via2", x, y)
+
+        strip = self.enclosure("Metal2", "Via2", via).union(Box(via.left, bottom, via.right, top))
+        half = rules.snap_up(max(rules["M2.a"], strip.width) / 2)
+        strip = Box(x - half, strip.bottom, x + half, strip.top)
+        if strip.width * strip.height < rules["M2.d"]:
+            raise DrawError(f"{self.name}: VDD12 pin below the Metal2 area M2.d")
+
+        landing = self.enclosure("Metal3", "Via2", via, endcap_vertical=False)
+        height = max(landing.height, rules["M3.a"])
+        length = max(landing.width, rules.snap_up(rules["M3.d"] / height))
+        landing = Box(x - rules.snap_up(length / 2), y - height / 2, x + rules.snap_up(length / 2), y + height / 2)
+        if landing.left < 0 or landing.right > self.width:
+            raise DrawError(f"{self.name}: VDD12 landing leaves the cell at column {column}")
+
+        self.pin("Metal2", "VDD12", strip)
+        self.pin("Metal3", "VDD12", landing)
+        return strip, landing
 
     # DEVICES
 
