@@ -216,15 +216,21 @@ class Cell:
 
     # DEVICES
 
+    def diffusion_reach(self):
+        """Source or drain Activ beyond the gate: a contact column with its spacing and enclosure."""
+        rules = self.rules
+        return rules.snap_up(max(rules["Act.c"], rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"]))
+
     def mos(self, kind, gate_x, bottom, width, length=None):
         """Thick-oxide transistor with vertical gate at gate_x and Activ from bottom up by width."""
         if kind not in ("nmos", "pmos"):
             raise DrawError(f"{self.name}: unknown device kind {kind}")
         rules = self.rules
-        length = length or (rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"])
-        if length < (rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"]):
+        minimum = rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"]
+        length = length or minimum
+        if length < minimum:
             raise DrawError(f"{self.name}: {kind} length {length} below the kit minimum")
-        reach = rules.snap_up(max(rules["Act.c"], rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"]))
+        reach = self.diffusion_reach()
         top = round(bottom + width, 4)
         gate_left = round(gate_x - length / 2, 4)
         gate_right = round(gate_x + length / 2, 4)

@@ -93,9 +93,8 @@ print fall_scaled rise_scaled
 """
 
 
-def studies(netlist_path, workers, out_dir):
+def studies(netlist_path, workers, out_dir, table):
     netlist = netlist_text(netlist_path)
-    table = spice.corners()
     jobs, keys = [], []
 
     for name in CROSSOVER_CORNERS:
@@ -148,8 +147,9 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "review"))
     args = parser.parse_args(argv)
     try:
-        results = studies(args.netlist, args.workers, Path(args.out))
-        text = report(results, spice.corners())
+        table = spice.corners()
+        results = studies(args.netlist, args.workers, Path(args.out), table)
+        text = report(results, table)
     except spice.SpiceError as error:
         print(f"review: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ def build():
     cell.frame()
     half_rail = template["rail_width"] / 2
     length_p = rules["Gat.a4"]
-    reach = rules.snap_up(max(rules["Act.c"], rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"]))
+    reach = cell.diffusion_reach()
 
     # PMOS Activ keeps NW.c1 from both side edges, so a lone cell needs no neighbour's NWell
     gate_x = round(cell.width - rules["NW.c1"] - reach - length_p / 2, 4)
