@@ -2,7 +2,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := INV_X1 TAP
+CELLS := INV_X1 TAP FILL1 FILL2 FILL4
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/nuxio_site.lef
 

@@ -95,12 +95,15 @@ class Cell:
 
     def frame(self, nwell=True):
         """Boundary, rails, NWell band and ThickGateOx of a row cell."""
-        half = self.template["rail_width"] / 2
+        template = self.template
+        half = template["rail_width"] / 2
         self.rect("Boundary", Box(0, 0, self.width, self.height))
-        self.rect("ThickGateOx", Box(0, 0, self.width, self.height))
+        oxide = template["thick_oxide_side"]
+        self.rect("ThickGateOx", Box(-oxide, 0, self.width + oxide, self.height))
         if nwell:
-            self.rect("NWell", Box(0, self.template["nwell_bottom"], self.width,
-                                   self.height + self.template["nwell_extension"]))
+            side = template["nwell_side"]
+            self.rect("NWell", Box(-side, template["nwell_bottom"], self.width + side,
+                                   self.height + template["nwell_extension"]))
         self.pin("Metal1", "VSS", Box(0, -half, self.width, half))
         self.pin("Metal1", "VDD33", Box(0, self.height - half, self.width, self.height + half))
 
@@ -111,6 +114,26 @@ class Cell:
         self.label(layer, name, x, y)
         self.pins.setdefault(name, []).append((layer, box))
         return box
+
+    # SIDE EDGES
+
+    def keep_from_sides(self, what, box, margin):
+        """Refuse a shape closer to either side edge than its margin."""
+        left, right = round(box.left, 4), round(self.width - box.right, 4)
+        for side, gap in (("left", left), ("right", right)):
+            if gap < margin - 1e-9:
+                raise DrawError(f"{self.name}: {what} {gap} um from the {side} side edge, "
+                                f"the template asks for {margin} um")
+
+    def band_implant(self, implant):
+        """Draw band pSD to a side edge it would come within pSD.b of, so abutted implants merge."""
+        reach = self.template["band_psd_reach"]
+        left, right = implant.left, implant.right
+        if round(left, 4) < reach:
+            left = 0
+        if round(self.width - right, 4) < reach:
+            right = self.width
+        return Box(left, implant.bottom, right, implant.top)
 
     # TRACKS
 
@@ -234,7 +257,12 @@ class Cell:
         top = round(bottom + width, 4)
         gate_left = round(gate_x - length / 2, 4)
         gate_right = round(gate_x + length / 2, 4)
-        activ = self.rect("Activ", Box(gate_left - reach, bottom, gate_right + reach, top))
+        activ = Box(gate_left - reach, bottom, gate_right + reach, top)
+        if kind == "nmos":
+            self.keep_from_sides("N+ Activ", activ, self.template["nactiv_margin"])
+        else:
+            self.keep_from_sides("P+ Activ", activ, self.template["pactiv_margin"])
+        self.rect("Activ", activ)
         gate = Box(gate_left, bottom, gate_right, top)
         self.rect("GatPoly", gate.grown(0, rules["Gat.c"]))
 
@@ -246,7 +274,7 @@ class Cell:
 
         if kind == "pmos":
             implant = activ.grown(rules["pSD.c"]).union(gate.grown(rules["pSD.i1"]))
-            self.rect("pSD", implant)
+            self.rect("pSD", self.band_implant(implant))
         return Mos(activ, gate, source, drain)
 
     def poly_contact(self, x, y):
@@ -258,14 +286,21 @@ class Cell:
 
     def ntap(self, box):
         """N+ Activ well tie with a contact grid; returns the contacts' extent."""
+        self.keep_from_sides("well tie Activ", box, self.template["ntap_margin"])
         self.rect("Activ", box)
         return self.contact_grid(box)
 
+    def ptap_enclosure(self):
+        """pSD beyond a substrate tie's Activ: pSD.c1, or Cnt.g2 over its edge contacts."""
+        rules = self.rules
+        return rules.snap_up(max(rules["pSD.c1"], rules["Cnt.g2"] - rules["Cnt.c"]))
+
     def ptap(self, box):
         """P+ Activ substrate tie with a contact grid; returns the contacts' extent."""
+        implant = box.grown(self.ptap_enclosure())
+        self.keep_from_sides("substrate tie pSD", implant, self.template["psd_margin"])
         self.rect("Activ", box)
-        self.rect("pSD", box.grown(self.rules.snap_up(max(self.rules["pSD.c1"],
-                                                          self.rules["Cnt.g2"] - self.rules["Cnt.c"]))))
+        self.rect("pSD", implant)
         return self.contact_grid(box)
 
     # OUTPUT
@@ -281,3 +316,10 @@ class Cell:
             self.top.shapes(index).insert(merged)
         self.layout.write(str(path))
         return path
+
+
+def filler(name, sites):
+    """Filler of the row template: boundary, rails, NWell band and ThickGateOx."""
+    cell = Cell(name, sites)
+    cell.frame()
+    return cell

@@ -8,6 +8,7 @@ the main rule document, by rule prefix.
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -241,6 +242,36 @@ def transcribe(values, docs, deck=None):
     return entries
 
 
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 4)
+
+
+def side_edges(value):
+    """Overhangs past the side edges and margins from them, each with its derivation."""
+    nwell = snap(value["NW.c1"] - value["pSD.c"])
+    thick_oxide = snap_up((value["TGO.f"] - SITE_WIDTH) / 2)
+    derived = {
+        "nwell_side": (nwell, "NW.c1 - pSD.c: the band encloses a P+ Activ whose pSD ends on the side edge"),
+        "thick_oxide_side": (thick_oxide, "(TGO.f - site_width) / 2, rounded up: a lone one-site cell meets TGO.f"),
+        "pactiv_margin": (snap(value["NW.c1"] - nwell), "NW.c1 - nwell_side: P+ Activ in the band"),
+        "nactiv_margin": (snap_up(value["Act.b"] / 2), "Act.b / 2, rounded up: N+ Activ in PWell, Act.b across the abutment"),
+        "ntap_margin": (snap(value["NW.e1"] - nwell), "NW.e1 - nwell_side: N+ well tie in the band"),
+        "psd_margin": (value["pSD.d"], "pSD.d: pSD in PWell against a neighbour's N+ Activ"),
+        "band_psd_reach": (value["pSD.b"], "pSD.b: band pSD closer than this to a side edge is drawn to the edge"),
+    }
+    for name, (amount, _) in derived.items():
+        if amount < 0:
+            raise TranscribeError(f"template {name}: derived value {amount} is negative")
+    for name in ("pactiv_margin", "nactiv_margin", "ntap_margin"):
+        if thick_oxide + derived[name][0] < value["TGO.a"] - 1e-9:
+            raise TranscribeError(f"template {name}: {derived[name][0]} um from the side edge leaves less than "
+                                  f"TGO.a ({value['TGO.a']}) inside a ThickGateOx {thick_oxide} um past it")
+    if SITE_WIDTH + 2 * nwell < value["NW.a"] - 1e-9:
+        raise TranscribeError(f"template nwell_side: a one-site band of {round(SITE_WIDTH + 2 * nwell, 4)} um "
+                              f"is below NW.a")
+    return derived
+
+
 def template(entries):
     value = {entry["name"]: entry["value"] for entry in entries}
     height = snap(TRACKS * TRACK_PITCH)
@@ -250,7 +281,7 @@ def template(entries):
     reach = min(value["LU.a"], value["LU.b"])
     # a device halfway between two ties stays within reach, with a row height spent on its offset across the row
     tap_pitch = snap(int((2 * reach - height) / SITE_WIDTH + 1e-9) * SITE_WIDTH)
-    return {
+    plain = {
         "grid": GRID,
         "height": height,
         "track_pitch": TRACK_PITCH,
@@ -266,6 +297,7 @@ def template(entries):
         "vdd12_y": snap(VDD12_TRACK * TRACK_PITCH),
         "tap_pitch": tap_pitch,
     }
+    return {key: (item, None) for key, item in plain.items()} | side_edges(value)
 
 
 def toml_value(item):
@@ -291,8 +323,9 @@ def render(entries, values_path, pdk_root):
         "",
         "[template]",
     ]
-    for key, item in template(entries).items():
-        lines.append(f"{key} = {toml_value(item)}")
+    for key, (item, derivation) in template(entries).items():
+        line = f"{key} = {toml_value(item)}"
+        lines.append(f"{line}  # {derivation}" if derivation else line)
     for entry in entries:
         lines += ["", f"[rule.{toml_value(entry['name'])}]"]
         for key in ("section", "kind", "bound", "layers", "value", "source", "description"):

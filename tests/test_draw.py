@@ -1,19 +1,16 @@
 import importlib.util
-import os
-import subprocess
-import sys
-import xml.etree.ElementTree as ET
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from nuxio.draw import Box, Cell, DrawError
-from nuxio.layers import LAYERS
 from nuxio.rules import table
 
+from kitdrc import marker_box, read_report, run_drc
+
 ROOT = Path(__file__).resolve().parents[1]
-RUN_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 
 
 def load_layout(cell):
@@ -61,34 +58,147 @@ def test_short_channel_fails():
 
 # ROW FRAME OF THE DRAWN CELLS
 
-@pytest.mark.parametrize("name", ["INV_X1", "TAP"])
+DRAWN = ["INV_X1", "TAP", "FILL1", "FILL2", "FILL4"]
+
+
+@pytest.mark.parametrize("name", DRAWN)
 def test_frame_follows_the_template(name):
     cell = load_layout(name)
     template = table().template
     assert cell.width == pytest.approx(cell.sites * template["site_width"])
     assert um_box(region(cell, "Boundary").bbox()) == Box(0, 0, cell.width, template["height"])
-    assert um_box(region(cell, "ThickGateOx").bbox()) == Box(0, 0, cell.width, template["height"])
+    oxide = template["thick_oxide_side"]
+    assert um_box(region(cell, "ThickGateOx").bbox()) == Box(-oxide, 0, round(cell.width + oxide, 4),
+                                                             template["height"])
+    side = template["nwell_side"]
     assert um_box(region(cell, "NWell").bbox()) == Box(
-        0, template["nwell_bottom"], cell.width, round(template["height"] + template["nwell_extension"], 4))
+        -side, template["nwell_bottom"], round(cell.width + side, 4),
+        round(template["height"] + template["nwell_extension"], 4))
     rails = {name: cell.pins[name][0][1] for name in ("VSS", "VDD33")}
     half = template["rail_width"] / 2
     assert rails["VSS"] == Box(0, -half, cell.width, half)
     assert rails["VDD33"] == Box(0, template["height"] - half, cell.width, template["height"] + half)
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "TAP"])
+@pytest.mark.parametrize("name", DRAWN)
 def test_no_metal2_or_metal3_without_a_vdd12_pin(name):
     cell = load_layout(name)
     assert region(cell, "Metal2").is_empty() and region(cell, "Metal3").is_empty()
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "TAP"])
-def test_activ_in_the_nwell_keeps_its_margin_from_the_side_edges(name):
+@pytest.mark.parametrize("name", ["FILL1", "FILL2", "FILL4"])
+def test_filler_holds_only_the_template(name):
     cell = load_layout(name)
+    for layer in ("Activ", "GatPoly", "Cont", "pSD", "Via1"):
+        assert region(cell, layer).is_empty(), f"{name} draws {layer}"
+
+
+def side_gaps(cell, shapes):
+    """(left gap, right gap) of every merged piece, in um."""
+    gaps = []
+    for polygon in shapes.merged().each():
+        box = um_box(polygon.bbox())
+        gaps.append((round(box.left, 4), round(cell.width - box.right, 4)))
+    return gaps
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_drawn_cell_keeps_the_side_margins(name):
+    cell = load_layout(name)
+    template = table().template
+    activ, implant, well = region(cell, "Activ"), region(cell, "pSD"), region(cell, "NWell")
+    kinds = {
+        "P+ Activ in the band": (activ & implant & well, template["pactiv_margin"]),
+        "N+ Activ in PWell": (activ - implant - well, template["nactiv_margin"]),
+        "well tie Activ": ((activ & well) - implant, template["ntap_margin"]),
+        "pSD in PWell": (implant - well, template["psd_margin"]),
+    }
+    for what, (shapes, margin) in kinds.items():
+        for left, right in side_gaps(cell, shapes):
+            assert min(left, right) >= margin - 1e-9, f"{name}: {what} {min(left, right)} um from a side edge"
+    for left, right in side_gaps(cell, implant & well):
+        for gap in (left, right):
+            assert gap == 0 or gap >= template["band_psd_reach"] - 1e-9, f"{name}: band pSD {gap} um from a side edge"
+
+
+# SIDE MARGINS OF THE PRIMITIVES
+
+def margin_cell():
+    cell = Cell("NXTEST", 4)
+    cell.frame()
+    return cell
+
+
+def gate_for_margin(kind, gap, side):
+    """Gate x that puts the device's Activ gap um from the given side edge."""
     rules = table()
-    activ = region(cell, "Activ") & region(cell, "NWell")
-    box = um_box(activ.bbox())
-    assert box.left >= rules["NW.c1"] - 1e-9 and cell.width - box.right >= rules["NW.c1"] - 1e-9
+    length = rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"]
+    cell = margin_cell()
+    offset = round(gap + cell.diffusion_reach() + length / 2, 4)
+    return offset if side == "left" else round(cell.width - offset, 4)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("kind, margin, label", [
+    ("nmos", "nactiv_margin", "N\\+ Activ"), ("pmos", "pactiv_margin", "P\\+ Activ")])
+def test_device_activ_at_and_past_its_margin(kind, margin, label, side):
+    rules = table()
+    gap = rules.template[margin]
+    bottom = 0.8 if kind == "nmos" else 3.6
+    margin_cell().mos(kind, gate_for_margin(kind, gap, side), bottom, 1.0)
+    with pytest.raises(DrawError, match=f"{label} {round(gap - rules.grid, 4)} um from the {side} side edge"):
+        margin_cell().mos(kind, gate_for_margin(kind, round(gap - rules.grid, 4), side), bottom, 1.0)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_well_tie_at_and_past_its_margin(side):
+    rules = table()
+    gap = rules.template["ntap_margin"]
+
+    def tie(gap):
+        cell = margin_cell()
+        left = gap if side == "left" else round(cell.width - gap - 0.6, 4)
+        cell.ntap(Box(left, 3.7, round(left + 0.6, 4), 4.4))
+
+    tie(gap)
+    with pytest.raises(DrawError, match=f"well tie Activ {round(gap - rules.grid, 4)} um from the {side}"):
+        tie(round(gap - rules.grid, 4))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_substrate_tie_pSD_at_and_past_its_margin(side):
+    rules = table()
+    gap = rules.template["psd_margin"]
+
+    def tie(gap):
+        cell = margin_cell()
+        enclosure = cell.ptap_enclosure()
+        left = round(gap + enclosure, 4) if side == "left" else round(cell.width - gap - enclosure - 0.6, 4)
+        cell.ptap(Box(left, 0.3, round(left + 0.6, 4), 1.0))
+        return cell
+
+    implant = um_box(region(tie(gap), "pSD").bbox())
+    assert round(implant.left if side == "left" else margin_cell().width - implant.right, 4) == gap
+    with pytest.raises(DrawError, match=f"substrate tie pSD {round(gap - rules.grid, 4)} um from the {side}"):
+        tie(round(gap - rules.grid, 4))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("extra, drawn_gap", [
+    (0, 0),  # Activ at its margin: pSD ends on the edge
+    ("reach - grid", 0),  # pSD one step short of pSD.b from the edge: drawn to the edge
+    ("reach", "reach"),  # pSD exactly pSD.b from the edge: kept
+])
+def test_band_pSD_meets_the_edge_or_keeps_pSD_b(extra, drawn_gap, side):
+    rules = table()
+    template = rules.template
+    reach = template["band_psd_reach"]
+    steps = {0: 0, "reach": reach, "reach - grid": round(reach - rules.grid, 4)}
+    cell = margin_cell()
+    cell.mos("pmos", gate_for_margin("pmos", round(template["pactiv_margin"] + steps[extra], 4), side), 3.6, 1.0)
+    implant = um_box(region(cell, "pSD").bbox())
+    gap = implant.left if side == "left" else round(cell.width - implant.right, 4)
+    assert gap == pytest.approx(steps[drawn_gap])
 
 
 # VDD12 PIN
@@ -126,12 +236,34 @@ def test_vdd12_pin_too_short_for_its_area_fails():
         cell.vdd12_pin(1, y, y)
 
 
-def test_vdd12_pin_is_clean_in_the_kit_deck(tmp_path):
-    gds = vdd12_cell(1).write(tmp_path / "NXVDD12.gds")
-    done = subprocess.run([sys.executable, str(RUN_DRC), f"--path={gds}", f"--run_dir={tmp_path}",
-                           "--no_density", "--run_mode=deep", "--density_thr=1"],
-                          capture_output=True, text=True, timeout=180)
-    reports = list(tmp_path.glob("*.lyrdb"))
-    assert reports, done.stdout[-2000:] + done.stderr[-2000:]
-    markers = [item.findtext("category") for item in ET.parse(reports[0]).getroot().iter("item")]
-    assert markers == []
+# LONE CELLS IN THE KIT'S DECK
+
+@pytest.fixture(scope="module")
+def lone_cells():
+    spec = importlib.util.spec_from_file_location("lone_cells", ROOT / "tests" / "cases" / "draw" / "lone_cells.py")
+    drawer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(drawer)
+    build = ROOT / "build" / "tests"
+    build.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix="lone_cells_", dir=build))
+    outlines = drawer.draw(run_dir / "lone_cells.gds")
+    report, _ = run_drc(run_dir / "lone_cells.gds", run_dir)
+    categories, markers = read_report(report)
+    found = {name: set() for name in outlines}
+    for category, cell, values in markers:
+        box = marker_box(values)
+        owners = [name for name, outline in outlines.items()
+                  if cell == drawer.TOP and outline.enlarged(0.5, 0.5).contains(box.p1)
+                  and outline.enlarged(0.5, 0.5).contains(box.p2)]
+        if len(owners) != 1:
+            pytest.fail(f"marker {category} in {cell} at {box} lies in no single case")
+        found[owners[0]].add(category)
+    return drawer, categories, found
+
+
+@pytest.mark.parametrize("case", ["vdd12_pin", "fill1", "fill1_oxide_at_edges"])
+def test_lone_cell_in_the_kit_deck(lone_cells, case):
+    drawer, categories, found = lone_cells
+    expected = drawer.CASES[case][1]
+    assert expected <= categories, f"the report has no category for {expected - categories}"
+    assert found[case] == expected

@@ -1,29 +1,20 @@
 import importlib.util
-import os
 import re
-import shutil
-import signal
-import subprocess
-import sys
 import tempfile
-import time
 import tomllib
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kitdrc import marker_box, read_report, run_drc
+
 ROOT = Path(__file__).resolve().parents[1]
 DRAWER = ROOT / "tests" / "cases" / "rules" / "draw_cases.py"
 TABLE = ROOT / "rules" / "sg13g2.toml"
 PENDING = ROOT / "signoff" / "pending"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-DRC_TIMEOUT = 180  # s, the run takes about 75 s on one core
 REACH = 0.5  # um, slack when a marker in the top cell is matched to a case outline
 KEY = re.compile(r"^rules:([^:\s]+):(inside|past|over)$")
-NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
 def load_drawer():
@@ -54,68 +45,6 @@ def read_cases(gds, drawer, entries):
         outline = instance.bbox().to_dtype(layout.dbu)
         cases[names[name]] = outline.enlarged(REACH, REACH)
     return cases
-
-
-def run_drc(gds, run_dir):
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    if not RUN_DRC.is_file():
-        pytest.fail(f"no DRC runner at {RUN_DRC}")
-    command = [sys.executable, str(RUN_DRC), f"--path={gds}", f"--run_dir={run_dir}", "--no_density",
-               "--run_mode=deep", "--density_thr=1"]
-    log = run_dir / "run_drc.out"
-    start = time.monotonic()
-    with open(log, "w") as output:
-        # run in its own session, so a time-out can stop the klayout children too
-        process = subprocess.Popen(command, cwd=run_dir, stdout=output, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
-        try:
-            status = process.wait(timeout=DRC_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            pytest.fail(f"DRC run exceeded {DRC_TIMEOUT} s, see {log}")
-    elapsed = time.monotonic() - start
-    text = log.read_text(errors="replace")
-
-    # run_drc.py exits 1 both for violations and for most failures, so the log decides
-    finished = "KLayout DRC Check Failed: Violations" in text or "KLayout DRC Check Passed" in text
-    if status not in (0, 1) or not finished or "Traceback" in text or "generated an exception" in text:
-        pytest.fail(f"DRC run failed (exit status {status}), see {log}")
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if len(reports) != 1:
-        pytest.fail(f"expected one merged report in {run_dir}, found {len(reports)}")
-    return reports[0], elapsed
-
-
-def read_report(path):
-    try:
-        root = ET.parse(path).getroot()
-    except ET.ParseError as error:
-        pytest.fail(f"cannot parse {path}: {error}")
-    categories = root.find("categories")
-    items = root.find("items")
-    if categories is None or items is None:
-        pytest.fail(f"{path} lacks its categories or items section")
-    names = {category.findtext("name", "").strip("'") for category in categories.iter("category")}
-    markers = []
-    for item in items.findall("item"):
-        category = item.findtext("category")
-        cell = item.findtext("cell")
-        values = [value.text or "" for value in item.iter("value")]
-        if not category or not cell:
-            pytest.fail(f"{path} holds an item without category or cell")
-        markers.append((category.strip("'"), cell.split(":")[0], values))
-    return names, markers
-
-
-def marker_box(values):
-    box = db.DBox()
-    for value in values:
-        numbers = [float(number) for number in NUMBER.findall(value.split(":", 1)[-1])]
-        for x, y in zip(numbers[0::2], numbers[1::2]):
-            box += db.DPoint(x, y)
-    return box
 
 
 def assign(markers, cases, drawer):

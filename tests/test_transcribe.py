@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -85,3 +86,41 @@ def test_missing_rule_document_fails(tmp_path, present):
     docs = [DOCS / name for name in present] + [tmp_path / "nokit" / "extra_rules.md"]
     error = refused(tmp_path / "sg13g2.toml", "--docs", *docs)
     assert "cannot read rule document" in error
+
+
+# SIDE EDGES OF THE TEMPLATE
+def load_transcriber():
+    spec = importlib.util.spec_from_file_location("transcribe", TRANSCRIBE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def kit_values(**changed):
+    with open(TABLE, "rb") as handle:
+        values = {name: entry["value"] for name, entry in tomllib.load(handle)["rule"].items()}
+    values.update({name.replace("_", "."): value for name, value in changed.items()})
+    return values
+
+
+def test_side_edges_of_the_kit_values():
+    derived = {name: amount for name, (amount, _) in load_transcriber().side_edges(kit_values()).items()}
+    assert derived == {"nwell_side": 0.44, "thick_oxide_side": 0.19, "pactiv_margin": 0.18, "nactiv_margin": 0.105,
+                       "ntap_margin": 0.18, "psd_margin": 0.18, "band_psd_reach": 0.31}
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"TGO_a": 0.3}, "nactiv_margin: 0.105 um from the side edge leaves less than TGO.a"),
+    ({"NW_a": 1.365}, "a one-site band of 1.36 um is below NW.a"),
+    ({"pSD_c": 0.625}, "nwell_side: derived value -0.005 is negative"),
+])
+def test_side_edges_just_past_a_limit_fail(changed, message):
+    transcriber = load_transcriber()
+    with pytest.raises(transcriber.TranscribeError, match=message):
+        transcriber.side_edges(kit_values(**changed))
+
+
+# a zero NWell overhang already breaks NW.a, so the sign check has no passing case of its own
+@pytest.mark.parametrize("changed", [{"TGO_a": 0.295}, {"NW_a": 1.36}])
+def test_side_edges_at_a_limit_pass(changed):
+    load_transcriber().side_edges(kit_values(**changed))

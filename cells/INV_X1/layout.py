@@ -9,9 +9,9 @@ from nuxio.draw import Box, Cell, DrawError  # noqa: E402
 
 NMOS_WIDTH = 1.0
 PMOS_WIDTH = 1.12
-SITES = 5
+SITES = 3
 INPUT_TRACK = 7
-OUTPUT_COLUMN = 3
+OUTPUT_COLUMN = 2
 
 
 def build():
@@ -20,12 +20,9 @@ def build():
     cell.frame()
     half_rail = template["rail_width"] / 2
     length_p = rules["Gat.a4"]
-    reach = cell.diffusion_reach()
 
-    # PMOS Activ keeps NW.c1 from both side edges, so a lone cell needs no neighbour's NWell
-    gate_x = round(cell.width - rules["NW.c1"] - reach - length_p / 2, 4)
-    if gate_x - length_p / 2 - reach < rules["NW.c1"]:
-        raise DrawError("INV_X1: PMOS does not fit between the NWell margins")
+    # the PMOS fills the cell between its side margins, so its pSD meets both side edges
+    gate_x = rules.snap(cell.width / 2)
 
     # DEVICES
     metal_gap = rules["M1.b"] + rules["M1.c1"] - rules["Cnt.c"]

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from nuxio.draw import Box, Cell, DrawError  # noqa: E402
 
-SITES = 4
+SITES = 2
 TIE_HEIGHT = 0.70
 
 
@@ -17,13 +17,9 @@ def build():
     cell.frame()
     height = template["height"]
 
-    # the well tie keeps NW.e1 from both side edges, so it holds at the end of a row
-    left = rules["NW.e1"]
-    right = round(cell.width - rules["NW.e1"], 4)
-    if right - left < rules["Cnt.a"] + 2 * rules["Cnt.c"]:
-        raise DrawError("TAP: no room for the well tie between the NWell margins")
-
     # WELL TIE
+    left = template["ntap_margin"]
+    right = round(cell.width - left, 4)
     ntap_top = round(height - rules["TGO.a"], 4)
     ntap = Box(left, round(ntap_top - TIE_HEIGHT, 4), right, ntap_top)
     if ntap.bottom < template["nwell_bottom"] + rules["NW.e1"]:
@@ -33,6 +29,9 @@ def build():
     cell.rect("Metal1", Box(strap.left, strap.bottom, strap.right, height))
 
     # SUBSTRATE TIE
+    # the tie's pSD, not its Activ, sets the side margin
+    left = round(template["psd_margin"] + cell.ptap_enclosure(), 4)
+    right = round(cell.width - left, 4)
     ptap_bottom = rules["TGO.a"]
     ptap = Box(left, ptap_bottom, right, round(ptap_bottom + TIE_HEIGHT, 4))
     if ptap.top > template["nwell_bottom"] - rules["NW.f1"]:

@@ -1,0 +1,5 @@
+* FILL1: rails, NWell band and ThickGateOx over 1 site
+.SUBCKT FILL1 VDD33 VSS
+*.PININFO VDD33:B VSS:B
+*.PINMAX VDD33:3.6 VSS:0
+.ENDS

@@ -1,0 +1,16 @@
+"""FILL1 layout: the row template over 1 site."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from nuxio.draw import filler  # noqa: E402
+
+
+def build():
+    return filler("FILL1", 1)
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/FILL1.gds")

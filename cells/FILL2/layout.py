@@ -1,0 +1,16 @@
+"""FILL2 layout: the row template over 2 sites."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from nuxio.draw import filler  # noqa: E402
+
+
+def build():
+    return filler("FILL2", 2)
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/FILL2.gds")

@@ -1,0 +1,5 @@
+* FILL4: rails, NWell band and ThickGateOx over 4 sites
+.SUBCKT FILL4 VDD33 VSS
+*.PININFO VDD33:B VSS:B
+*.PINMAX VDD33:3.6 VSS:0
+.ENDS

@@ -6,12 +6,13 @@ Every cell is drawn by its own Python script over klayout.db from one rule table
 
 ## Cells
 
-| cell | function | supplies | state |
-|---|---|---|---|
-| INV_X1 | Y = !A | VDD33, VSS | drawn, LEF |
-| TAP | well and substrate ties | VDD33, VSS | drawn, LEF |
+| cell | function | supplies | sites | area | state |
+|---|---|---|---|---|---|
+| INV_X1 | Y = !A | VDD33, VSS | 3 | 7.26 um2 | drawn, LEF |
+| TAP | well and substrate ties | VDD33, VSS | 2 | 4.84 um2 | drawn, LEF |
+| FILL1, FILL2, FILL4 | filler | VDD33, VSS | 1, 2, 4 | 2.42 to 9.68 um2 | drawn, LEF (CLASS CORE SPACER) |
 
-The other cells of the library (LSUP_X1, LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, ISOHI_X1, INV_X4, BUF_X2, NAND2_X1, TIEHI, TIELO, FILL1, FILL2, FILL4) are not drawn yet and stand in signoff/pending.
+The other cells of the library (LSUP_X1, LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, ISOHI_X1, INV_X4, BUF_X2, NAND2_X1, TIEHI, TIELO) are not drawn yet and stand in signoff/pending.
 
 ## Row template
 
@@ -20,11 +21,21 @@ The other cells of the library (LSUP_X1, LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, 
 | site | NxSite33, 0.48 um by 5.04 um, SYMMETRY Y |
 | rails | VSS at y = 0 and VDD33 at y = 5.04 on Metal1, 0.44 um wide |
 | tracks | Metal1 horizontal at y = 0.42 k, Metal2 vertical at x = 0.24 + 0.48 k |
-| NWell | VDD33 band from y = 2.90 um to 0.35 um past the top edge, across every cell |
-| ThickGateOx | every cell, edge to edge |
+| NWell | VDD33 band from y = 2.90 um to 0.35 um past the top edge and 0.44 um past both side edges, so abutted bands merge |
+| ThickGateOx | every cell, 0.19 um past both side edges, so FILL1 alone meets TGO.f (0.86 um) |
 | taps | cells are tapless; TAP holds an ntap1 under VDD33 and a ptap1 under VSS, at most 34.56 um apart |
 
-Every P+ Activ keeps NW.c1 (0.62 um) from the side edges of its cell, so a cell stays clean at the end of a row.
+Shapes keep these distances from a side edge, so any two cells abut cleanly and a row end stays clean:
+
+| shape | from a side edge | reason |
+|---|---|---|
+| P+ Activ in the NWell band | at least 0.18 um | NW.c1 less the NWell overhang |
+| pSD in the NWell band | on the edge, or at least 0.31 um | pSD.c puts it on the edge for a P+ Activ at 0.18 um, and pSD.b holds across the abutment |
+| N+ Activ in PWell | at least 0.105 um | half of Act.b |
+| N+ well tie | at least 0.18 um | NW.e1 less the NWell overhang |
+| pSD in PWell | at least 0.18 um | pSD.d against a neighbour's N+ Activ |
+
+rules/sg13g2.toml gives each of these with its derivation, and the drawing primitives refuse a shape that comes closer.
 
 ## Set-up
 
@@ -34,7 +45,7 @@ Build the library (GDS and LEF of every drawn cell):
 
     make
 
-Run the tests (rule table, rule cases against the kit's deck, LEF writer):
+Run the tests (rule table, rule cases against the kit's deck, drawing primitives, lone cells in the kit's deck, LEF writer):
 
     make test
 
