@@ -105,3 +105,53 @@ The four cases were found by reading the plan. R4 follows from the stage budgets
      - blocks CI once the library is complete
      - The total on 8 cores is held to 20 minutes, with a budget per stage, by cutting repeated simulation and rebuilds. Every check, corner and fault stays.
      - doc/ci_budget.md records each stage on 8 cores and under ``taskset -c 0,1``. The total can be judged only once every cell, fault and the block run in CI (pending ``budget:ci_total``).
+
+Row template findings
+---------------------
+
+The row template was changed so that the NWell band (0.44 um) and ThickGateOx (0.19 um) reach past the side edges of every cell. Findings 12 to 16 were found by reading that change against the rule table. Finding 17 comes from a schematic probe of the shifter core, run when the contention-reduced core was offered for the LSUP_X1 sizing study. Finding T1 turned up while INV_X1 was redrawn on the new template. The figures of the covering runs come from ``signoff run signoff/nuxio.toml -v`` and ``make test`` on commit b6e5a75.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - A lone FILL1 breaks TGO.f. With ThickGateOx drawn edge to edge its oxide is 0.48 um wide against 0.86 um, and a 0.09 um overhang still leaves 0.66 um.
+     - breaks the filler
+     - ThickGateOx reaches (TGO.f less one site) / 2 = 0.19 um past each side edge, so FILL1 holds exactly 0.86 um.
+     - ``signoff`` drc passes FILL1 alone. tests/test_draw.py runs the kit's deck on a lone FILL1 (no marker) and on a FILL1 with its oxide cut back to the edges (TGO.f only).
+   * - 13
+     - INV_X1 does not fit three sites if every Activ keeps 0.18 um from a side edge. The sg13_hv NMOS with L = 0.45 um and a contact column each side has 1.13 um of Activ, and three sites less two 0.18 um margins leave 1.08 um.
+     - blocks the area gain
+     - N+ Activ in PWell keeps half of Act.b (0.105 um), so two abutted cells keep Act.b between them. ThickGateOx still covers it by 0.295 um against TGO.a (0.27 um).
+     - INV_X1 in three sites (7.2576 um2) passes drc and abutment (55 side-by-side junctions). The margin tests of tests/test_draw.py fail an NMOS Activ 0.1 um from either side edge.
+   * - 14
+     - A row flipped about VDD33 brings its band down into a cell with a VDD12 island. A strip drawn only NW.a wide above 4.77 um lets an island top at 3.25 um pass alone and sit 1.16 um from the row above's NWell in the block, against NW.b1 (1.8 um).
+     - breaks the block around every shifter
+     - The island cell's strip spans from 5.04 um less the band extension to 5.04 um plus it, and the island keeps NW.d1 and NW.f1 (0.62 um) from every Activ of the row below.
+     - Not built yet. The island is drawn with LSUP_X1, whose abutment check meets the cell above and below itself, and the routed check follows with the block (pending ``cells:LSUP_X1`` and ``nuxio:routed``).
+   * - 15
+     - Empty sites break the routed block. One empty site leaves a 0.10 um ThickGateOx gap (TGO.e, 0.86 um), two leave a 0.08 um NWell gap (NW.b, 0.62 um), and wider gaps split the band into floating pieces.
+     - breaks the block
+     - FILL1, FILL2 and FILL4 are drawn with the template, ahead of the central cells. The flow places them after routing and fails on any site left empty.
+     - The three fillers pass drc, lvs, lef and abutment. The filler step and the routed check come with the block (pending ``nuxio:routed``).
+   * - 16
+     - A tapless cell alone fails LU.a and LU.b in the kit's deck, because it holds no tie of either well.
+     - none
+     - No fix. The library is judged as tapless, with TAP named as its tap in signoff/nuxio.toml, and the routed block holds every rule with taps placed.
+     - ``signoff`` drc passes INV_X1 alone. The routed check is not built yet (pending ``nuxio:routed``).
+   * - 17
+     - The contention-reduced shifter core can hide the half-width pull-down at the slow corner. In the schematic probe, one pull-down at 0.625 um flipped in 1.06 ns at slow against 0.81 ns nominal, inside the 1.2 ns row, and took 3.3 to 7.1 ns at cold and skew.
+     - may leave a fault of the brief uncaught at one corner
+     - The flip test runs at slow, cold and skew, and its limit lies between the nominal and the half-width flip at each corner where it is set. The core is chosen by energy and margin, never to widen that gap.
+     - Not built yet. The flip bench and the half-width fault come with LSUP_X1 (pending ``checks:flip`` and ``faults:lsup_half_width``).
+   * - T1
+     - The template's two margins contradict each other for a PMOS in the band. A P+ Activ 0.18 um from a side edge has its pSD (pSD.c, 0.18 um) on the edge, while pSD was to keep 0.18 um from it. Held to both, the INV_X1 PMOS (1.08 um of Activ) needs 1.80 um, so four sites (9.6768 um2).
+     - degrades area of every cell with a PMOS at a side edge
+     - The 0.18 um pSD margin comes from pSD.d, which applies to N+ Activ in PWell, so it holds for pSD in PWell only. In the band a neighbour's N+ Activ is a well tie (pSD.d1, 0.03 um, and the tie keeps 0.18 um from its edge). Band pSD ends on the side edge, as the kit's own cells draw it, and band pSD that would come within pSD.b (0.31 um) of an edge is drawn to it, so no abutment leaves a pSD gap under 0.31 um.
+     - INV_X1 in three sites passes drc and abutment. tests/test_draw.py checks that every drawn cell's band pSD lies on an edge or at least 0.31 um from it, and that the primitive draws band pSD 0.305 um from an edge to the edge and keeps it at 0.31 um.

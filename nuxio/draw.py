@@ -125,6 +125,13 @@ class Cell:
                 raise DrawError(f"{self.name}: {what} {gap} um from the {side} side edge, "
                                 f"the template asks for {margin} um")
 
+    def keep_from_rails(self, what, box, margin):
+        """Refuse a shape closer to the top or bottom edge than margin, which a lone row end must meet."""
+        below, above = round(box.bottom, 4), round(self.height - box.top, 4)
+        for edge, gap in (("bottom", below), ("top", above)):
+            if gap < margin - 1e-9:
+                raise DrawError(f"{self.name}: {what} {gap} um from the {edge} edge, the rules ask for {margin} um")
+
     def band_implant(self, implant):
         """Draw band pSD to a side edge it would come within pSD.b of, so abutted implants merge."""
         reach = self.template["band_psd_reach"]
@@ -262,8 +269,9 @@ class Cell:
             self.keep_from_sides("N+ Activ", activ, self.template["nactiv_margin"])
         else:
             self.keep_from_sides("P+ Activ", activ, self.template["pactiv_margin"])
-        self.rect("Activ", activ)
         gate = Box(gate_left, bottom, gate_right, top)
+        self.keep_from_rails("gate", gate, rules["TGO.c"])
+        self.rect("Activ", activ)
         self.rect("GatPoly", gate.grown(0, rules["Gat.c"]))
 
         offset = rules["Cnt.f"] + rules["Cnt.a"] / 2
@@ -274,19 +282,26 @@ class Cell:
 
         if kind == "pmos":
             implant = activ.grown(rules["pSD.c"]).union(gate.grown(rules["pSD.i1"]))
+            if implant.top > self.height - self.template["band_psd_top_margin"] + 1e-9:
+                raise DrawError(f"{self.name}: pSD {round(self.height - implant.top, 4)} um below the top edge, "
+                                f"the template asks for {self.template['band_psd_top_margin']} um")
             self.rect("pSD", self.band_implant(implant))
         return Mos(activ, gate, source, drain)
 
     def poly_contact(self, x, y):
         """Contact on GatPoly with its enclosure; returns the contact box."""
         half = self.rules["Cnt.a"] / 2
-        contact = self.rect("Cont", Box(x - half, y - half, x + half, y + half))
-        self.rect("GatPoly", contact.grown(self.rules["Cnt.d"]))
+        contact = Box(x - half, y - half, x + half, y + half)
+        pad = contact.grown(self.rules["Cnt.d"])
+        self.keep_from_sides("GatPoly", pad, self.template["gatpoly_margin"])
+        self.rect("Cont", contact)
+        self.rect("GatPoly", pad)
         return contact
 
     def ntap(self, box):
         """N+ Activ well tie with a contact grid; returns the contacts' extent."""
         self.keep_from_sides("well tie Activ", box, self.template["ntap_margin"])
+        self.keep_from_rails("well tie Activ", box, self.rules["TGO.a"])
         self.rect("Activ", box)
         return self.contact_grid(box)
 
@@ -299,6 +314,7 @@ class Cell:
         """P+ Activ substrate tie with a contact grid; returns the contacts' extent."""
         implant = box.grown(self.ptap_enclosure())
         self.keep_from_sides("substrate tie pSD", implant, self.template["psd_margin"])
+        self.keep_from_rails("substrate tie Activ", box, self.rules["TGO.a"])
         self.rect("Activ", box)
         self.rect("pSD", implant)
         return self.contact_grid(box)

@@ -258,6 +258,9 @@ def side_edges(value):
         "ntap_margin": (snap(value["NW.e1"] - nwell), "NW.e1 - nwell_side: N+ well tie in the band"),
         "psd_margin": (value["pSD.d"], "pSD.d: pSD in PWell against a neighbour's N+ Activ"),
         "band_psd_reach": (value["pSD.b"], "pSD.b: band pSD closer than this to a side edge is drawn to the edge"),
+        "band_psd_top_margin": (snap_up(value["pSD.b"] / 2),
+                                "pSD.b / 2, rounded up: band pSD below the top edge, so flipped rows keep pSD.b"),
+        "gatpoly_margin": (snap_up(value["Gat.b"] / 2), "Gat.b / 2, rounded up: GatPoly across the abutment"),
     }
     for name, (amount, _) in derived.items():
         if amount < 0:

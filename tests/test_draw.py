@@ -119,6 +119,24 @@ def test_drawn_cell_keeps_the_side_margins(name):
     for left, right in side_gaps(cell, implant & well):
         for gap in (left, right):
             assert gap == 0 or gap >= template["band_psd_reach"] - 1e-9, f"{name}: band pSD {gap} um from a side edge"
+    for left, right in side_gaps(cell, region(cell, "GatPoly")):
+        assert min(left, right) >= template["gatpoly_margin"] - 1e-9, f"{name}: GatPoly {min(left, right)} um from a side edge"
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_drawn_cell_keeps_clear_of_the_rails(name):
+    cell = load_layout(name)
+    rules = table()
+    height = rules.template["height"]
+    activ, poly, implant = region(cell, "Activ"), region(cell, "GatPoly"), region(cell, "pSD")
+    for what, shapes, margin in (("Activ", activ, rules["TGO.a"]), ("gate", activ & poly, rules["TGO.c"])):
+        for polygon in shapes.merged().each():
+            box = um_box(polygon.bbox())
+            assert round(box.bottom, 4) >= margin - 1e-9 and round(height - box.top, 4) >= margin - 1e-9, \
+                f"{name}: {what} {box} nearer than {margin} um to a rail edge"
+    band = implant & region(cell, "NWell")
+    if not band.is_empty():
+        assert round(height - um_box(band.bbox()).top, 4) >= rules.template["band_psd_top_margin"] - 1e-9
 
 
 # SIDE MARGINS OF THE PRIMITIVES
@@ -145,9 +163,9 @@ def test_device_activ_at_and_past_its_margin(kind, margin, label, side):
     rules = table()
     gap = rules.template[margin]
     bottom = 0.8 if kind == "nmos" else 3.6
-    margin_cell().mos(kind, gate_for_margin(kind, gap, side), bottom, 1.0)
+    margin_cell().mos(kind, gate_for_margin(kind, gap, side), bottom, 0.8)
     with pytest.raises(DrawError, match=f"{label} {round(gap - rules.grid, 4)} um from the {side} side edge"):
-        margin_cell().mos(kind, gate_for_margin(kind, round(gap - rules.grid, 4), side), bottom, 1.0)
+        margin_cell().mos(kind, gate_for_margin(kind, round(gap - rules.grid, 4), side), bottom, 0.8)
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -195,10 +213,68 @@ def test_band_pSD_meets_the_edge_or_keeps_pSD_b(extra, drawn_gap, side):
     reach = template["band_psd_reach"]
     steps = {0: 0, "reach": reach, "reach - grid": round(reach - rules.grid, 4)}
     cell = margin_cell()
-    cell.mos("pmos", gate_for_margin("pmos", round(template["pactiv_margin"] + steps[extra], 4), side), 3.6, 1.0)
+    cell.mos("pmos", gate_for_margin("pmos", round(template["pactiv_margin"] + steps[extra], 4), side), 3.6, 0.8)
     implant = um_box(region(cell, "pSD").bbox())
     gap = implant.left if side == "left" else round(cell.width - implant.right, 4)
     assert gap == pytest.approx(steps[drawn_gap])
+
+
+# TOP AND BOTTOM EDGES OF THE PRIMITIVES
+
+def test_band_pSD_at_and_past_its_top_margin():
+    rules = table()
+    template = rules.template
+    top = round(template["height"] - template["band_psd_top_margin"] - rules["pSD.i1"], 4)
+    margin_cell().mos("pmos", 0.96, round(top - 0.6, 4), 0.6)
+    with pytest.raises(DrawError, match=f"pSD {round(template['band_psd_top_margin'] - rules.grid, 4)} um below the top edge"):
+        margin_cell().mos("pmos", 0.96, round(top - 0.6 + rules.grid, 4), 0.6)
+
+
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_gate_at_and_past_TGO_c_from_a_rail_edge(edge):
+    rules = table()
+    height = rules.template["height"]
+
+    def device(gap):
+        bottom = gap if edge == "bottom" else round(height - gap - 0.5, 4)
+        margin_cell().mos("nmos", 0.96, bottom, 0.5)
+
+    device(rules["TGO.c"])
+    with pytest.raises(DrawError, match=f"gate {round(rules['TGO.c'] - rules.grid, 4)} um from the {edge} edge"):
+        device(round(rules["TGO.c"] - rules.grid, 4))
+
+
+@pytest.mark.parametrize("kind, edge", [("ptap", "bottom"), ("ntap", "top")])
+def test_tie_at_and_past_TGO_a_from_a_rail_edge(kind, edge):
+    rules = table()
+    height = rules.template["height"]
+
+    def tie(gap):
+        cell = margin_cell()
+        if kind == "ptap":
+            cell.ptap(Box(0.6, gap, 1.2, round(gap + 0.6, 4)))
+        else:
+            cell.ntap(Box(0.6, round(height - gap - 0.6, 4), 1.2, round(height - gap, 4)))
+
+    tie(rules["TGO.a"])
+    with pytest.raises(DrawError, match=f"tie Activ {round(rules['TGO.a'] - rules.grid, 4)} um from the {edge} edge"):
+        tie(round(rules["TGO.a"] - rules.grid, 4))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_poly_contact_at_and_past_its_side_margin(side):
+    rules = table()
+    margin = rules.template["gatpoly_margin"]
+    offset = rules["Cnt.d"] + rules["Cnt.a"] / 2
+
+    def contact(gap):
+        cell = margin_cell()
+        x = round(gap + offset, 4) if side == "left" else round(cell.width - gap - offset, 4)
+        cell.poly_contact(x, 2.52)
+
+    contact(margin)
+    with pytest.raises(DrawError, match=f"GatPoly {round(margin - rules.grid, 4)} um from the {side} side edge"):
+        contact(round(margin - rules.grid, 4))
 
 
 # VDD12 PIN
@@ -236,34 +312,43 @@ def test_vdd12_pin_too_short_for_its_area_fails():
         cell.vdd12_pin(1, y, y)
 
 
-# LONE CELLS IN THE KIT'S DECK
+# PLACEMENTS IN THE KIT'S DECK
 
 @pytest.fixture(scope="module")
-def lone_cells():
-    spec = importlib.util.spec_from_file_location("lone_cells", ROOT / "tests" / "cases" / "draw" / "lone_cells.py")
+def placements():
+    spec = importlib.util.spec_from_file_location("placements", ROOT / "tests" / "cases" / "draw" / "placements.py")
     drawer = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(drawer)
     build = ROOT / "build" / "tests"
     build.mkdir(parents=True, exist_ok=True)
-    run_dir = Path(tempfile.mkdtemp(prefix="lone_cells_", dir=build))
-    outlines = drawer.draw(run_dir / "lone_cells.gds")
-    report, _ = run_drc(run_dir / "lone_cells.gds", run_dir)
+    run_dir = Path(tempfile.mkdtemp(prefix="placements_", dir=build))
+    outlines = drawer.draw(run_dir / "placements.gds")
+    report, _ = run_drc(run_dir / "placements.gds", run_dir)
     categories, markers = read_report(report)
     found = {name: set() for name in outlines}
     for category, cell, values in markers:
         box = marker_box(values)
-        owners = [name for name, outline in outlines.items()
+        owners = [name for name, (outline, _) in outlines.items()
                   if cell == drawer.TOP and outline.enlarged(0.5, 0.5).contains(box.p1)
                   and outline.enlarged(0.5, 0.5).contains(box.p2)]
         if len(owners) != 1:
             pytest.fail(f"marker {category} in {cell} at {box} lies in no single case")
         found[owners[0]].add(category)
-    return drawer, categories, found
+    return outlines, categories, found
 
 
-@pytest.mark.parametrize("case", ["vdd12_pin", "fill1", "fill1_oxide_at_edges"])
-def test_lone_cell_in_the_kit_deck(lone_cells, case):
-    drawer, categories, found = lone_cells
-    expected = drawer.CASES[case][1]
+@pytest.mark.parametrize("case", ["vdd12_pin", "fill1", "fill1_oxide_at_edges", "inv_x1_stacked",
+                                  "inv_x1_pSD_high_stacked", "inv_x1_pSD_over_top_diagonal"])
+def test_placement_in_the_kit_deck(placements, case):
+    outlines, categories, found = placements
+    expected = outlines[case][1]
     assert expected <= categories, f"the report has no category for {expected - categories}"
     assert found[case] == expected
+
+
+def test_diagonal_neighbours_across_both_flips(placements):
+    outlines, _, found = placements
+    diagonal = [name for name in outlines if name.startswith("diagonal_")]
+    assert len(diagonal) == 200
+    dirty = {name: sorted(found[name]) for name in diagonal if found[name]}
+    assert not dirty, "\n".join(f"{name}: {', '.join(rules)}" for name, rules in sorted(dirty.items()))

@@ -106,7 +106,8 @@ def kit_values(**changed):
 def test_side_edges_of_the_kit_values():
     derived = {name: amount for name, (amount, _) in load_transcriber().side_edges(kit_values()).items()}
     assert derived == {"nwell_side": 0.44, "thick_oxide_side": 0.19, "pactiv_margin": 0.18, "nactiv_margin": 0.105,
-                       "ntap_margin": 0.18, "psd_margin": 0.18, "band_psd_reach": 0.31}
+                       "ntap_margin": 0.18, "psd_margin": 0.18, "band_psd_reach": 0.31,
+                       "band_psd_top_margin": 0.155, "gatpoly_margin": 0.09}
 
 
 @pytest.mark.parametrize("changed, message", [

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from nuxio.draw import Box, Cell, DrawError  # noqa: E402
 
 NMOS_WIDTH = 1.0
-PMOS_WIDTH = 1.12
+PMOS_WIDTH = 0.96
 SITES = 3
 INPUT_TRACK = 7
 OUTPUT_COLUMN = 2
@@ -28,7 +28,8 @@ def build():
     metal_gap = rules["M1.b"] + rules["M1.c1"] - rules["Cnt.c"]
     nmos_bottom = max(rules.snap_up(half_rail + metal_gap), rules["TGO.c"])
     pmos_top = min(round(template["height"] - half_rail - metal_gap, 4),
-                   round(template["height"] - rules["TGO.c"], 4))
+                   round(template["height"] - rules["TGO.c"], 4),
+                   round(template["height"] - template["band_psd_top_margin"] - rules["pSD.i1"], 4))
     pmos_bottom = round(pmos_top - PMOS_WIDTH, 4)
     if pmos_bottom < template["nwell_bottom"] + rules["NW.c1"]:
         raise DrawError("INV_X1: PMOS reaches below the NWell enclosure")

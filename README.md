@@ -25,17 +25,21 @@ The other cells of the library (LSUP_X1, LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, 
 | ThickGateOx | every cell, 0.19 um past both side edges, so FILL1 alone meets TGO.f (0.86 um) |
 | taps | cells are tapless; TAP holds an ntap1 under VDD33 and a ptap1 under VSS, at most 34.56 um apart |
 
-Shapes keep these distances from a side edge, so any two cells abut cleanly and a row end stays clean:
+Shapes keep these distances from the cell's edges, so any two cells abut cleanly side by side, across a flipped row and diagonally, and a row end stays clean:
 
-| shape | from a side edge | reason |
+| shape | distance | reason |
 |---|---|---|
-| P+ Activ in the NWell band | at least 0.18 um | NW.c1 less the NWell overhang |
-| pSD in the NWell band | on the edge, or at least 0.31 um | pSD.c puts it on the edge for a P+ Activ at 0.18 um, and pSD.b holds across the abutment |
-| N+ Activ in PWell | at least 0.105 um | half of Act.b |
-| N+ well tie | at least 0.18 um | NW.e1 less the NWell overhang |
-| pSD in PWell | at least 0.18 um | pSD.d against a neighbour's N+ Activ |
+| P+ Activ in the NWell band | at least 0.18 um from a side edge | NW.c1 less the NWell overhang |
+| pSD in the NWell band | on a side edge, or at least 0.31 um from it | pSD.c puts it on the edge for a P+ Activ at 0.18 um, and pSD.b holds across the abutment |
+| pSD in the NWell band | at least 0.155 um below the top edge | half of pSD.b, so the row flipped above keeps pSD.b |
+| N+ Activ in PWell | at least 0.105 um from a side edge | half of Act.b |
+| N+ well tie | at least 0.18 um from a side edge | NW.e1 less the NWell overhang |
+| pSD in PWell | at least 0.18 um from a side edge | pSD.d against a neighbour's N+ Activ |
+| GatPoly | at least 0.09 um from a side edge | half of Gat.b |
+| gate | at least 0.34 um from the top and bottom edges | TGO.c at a row end |
+| tie Activ | at least 0.27 um from the top and bottom edges | TGO.a at a row end |
 
-rules/sg13g2.toml gives each of these with its derivation, and the drawing primitives refuse a shape that comes closer.
+rules/sg13g2.toml gives each template distance with its derivation, and the drawing primitives refuse a shape that comes closer. The band pSD limit costs INV_X1 some PMOS width (0.96 um), because the PMOS gate must keep pSD.i1 (0.4 um) inside its pSD.
 
 ## Set-up
 
