@@ -109,7 +109,11 @@ The four cases were found by reading the plan. R4 follows from the stage budgets
 Row template findings
 ---------------------
 
-The row template was changed so that the NWell band (0.44 um) and ThickGateOx (0.19 um) reach past the side edges of every cell. Findings 12 to 16 were found by reading that change against the rule table. Finding 17 comes from a schematic probe of the shifter core, run when the contention-reduced core was offered for the LSUP_X1 sizing study. Finding T1 turned up while INV_X1 was redrawn on the new template. The figures of the covering runs come from ``signoff run signoff/nuxio.toml -v`` and ``make test`` on commit b6e5a75.
+The row template was changed so that the NWell band (0.44 um) and ThickGateOx (0.19 um) reach past the side edges of every cell. Findings 12 to 16 were found by reading that change against the rule table. Finding 17 comes from a schematic probe of the shifter core, run when the contention-reduced core was offered for the LSUP_X1 sizing study. Finding T1 turned up while INV_X1 was redrawn on the new template, and its fix changes the template.
+
+That fix was then checked by a separate review, given only the requirements and the plan, which hunted failing cases at side edges, across flipped rows and at row ends with DRC runs of its own on small GDS files. Its findings are T2 to T5 and T7. Its runs also confirmed the failing cases of findings 14 and 15 and found no failure for abutted INV_X1, TAP and fillers in either orientation, for identical rows flipped about VSS and VDD33, or for the side row ends. T6 turned up in the first run of the diagonal placements of tests/test_draw.py.
+
+The figures of the covering runs come from ``signoff run signoff/nuxio.toml -v`` and ``make test`` on commit cacf5e5.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +133,7 @@ The row template was changed so that the NWell band (0.44 um) and ThickGateOx (0
      - INV_X1 does not fit three sites if every Activ keeps 0.18 um from a side edge. The sg13_hv NMOS with L = 0.45 um and a contact column each side has 1.13 um of Activ, and three sites less two 0.18 um margins leave 1.08 um.
      - blocks the area gain
      - N+ Activ in PWell keeps half of Act.b (0.105 um), so two abutted cells keep Act.b between them. ThickGateOx still covers it by 0.295 um against TGO.a (0.27 um).
-     - INV_X1 in three sites (7.2576 um2) passes drc and abutment (55 side-by-side junctions). The margin tests of tests/test_draw.py fail an NMOS Activ 0.1 um from either side edge.
+     - INV_X1 in three sites (7.2576 um2) passes drc and abutment (55 side-by-side junctions). The margin tests of tests/test_draw.py refuse an NMOS Activ 0.1 um from either side edge.
    * - 14
      - A row flipped about VDD33 brings its band down into a cell with a VDD12 island. A strip drawn only NW.a wide above 4.77 um lets an island top at 3.25 um pass alone and sit 1.16 um from the row above's NWell in the block, against NW.b1 (1.8 um).
      - breaks the block around every shifter
@@ -155,3 +159,33 @@ The row template was changed so that the NWell band (0.44 um) and ThickGateOx (0
      - degrades area of every cell with a PMOS at a side edge
      - The 0.18 um pSD margin comes from pSD.d, which applies to N+ Activ in PWell, so it holds for pSD in PWell only. In the band a neighbour's N+ Activ is a well tie (pSD.d1, 0.03 um, and the tie keeps 0.18 um from its edge). Band pSD ends on the side edge, as the kit's own cells draw it, and band pSD that would come within pSD.b (0.31 um) of an edge is drawn to it, so no abutment leaves a pSD gap under 0.31 um.
      - INV_X1 in three sites passes drc and abutment. tests/test_draw.py checks that every drawn cell's band pSD lies on an edge or at least 0.31 um from it, and that the primitive draws band pSD 0.305 um from an edge to the edge and keeps it at 0.31 um.
+   * - T2
+     - A band pSD that runs past the top edge pinches against a diagonal neighbour across the VDD33 flip. INV_X1 then drew its pSD up to 5.06 um (pSD.i1 above the gate), and the flipped row's pSD came down to 5.02 um, so two such cells meeting at one corner shared a 0.04 um neck (pSD.a). Stopping pSD exactly at 5.04 um leaves touching corners, which the deck flags too. ``signoff``'s abutment check passed that layout, because its array did not place the two cells diagonally.
+     - breaks the block
+     - Band pSD keeps half of pSD.b (0.155 um) below the top edge, so no pSD reaches a corner shared across the VDD33 flip. The INV_X1 PMOS shrinks from 1.12 to 0.96 um to keep pSD.i1 inside that limit.
+     - tests/test_draw.py places every drawn cell diagonally against every other across both flips, in both mirror senses (200 placements), in one run of the kit's deck, and INV_X1 with its pSD carried to 5.06 um trips pSD.a there. The gap in ``signoff`` stays open as ``checks:abutment_diagonal`` with this test as the stand-in.
+   * - T3
+     - Band pSD of two flipped rows breaks pSD.b when their tops differ. Two pSD tops t1 and t2 fail wherever 9.77 um < t1 + t2 < 10.08 um, so any pSD top between 4.71 and 5.02 um failed against INV_X1.
+     - breaks the block
+     - The same top limit puts every band pSD top at or below 4.885 um, so flipped rows always keep 0.31 um between their implants.
+     - INV_X1 under its own flipped copy is clean in the placement run, and the same pair with its pSD raised 5 nm past the limit trips pSD.b. The MOS primitive refuses a PMOS whose pSD comes within 0.155 um of the top edge.
+   * - T4
+     - The deck checks pSD.i1 only on pSD that lies inside ThickGateOx. A pSD reaching 5.06 um left the oxide at a top row end, so a PMOS with 0.30 um of pSD below its gate passed alone and failed once a row was placed above.
+     - degrades the lone-cell check
+     - The top limit keeps band pSD inside ThickGateOx, so the lone-cell run judges pSD.i1.
+     - tests/test_draw.py checks that every drawn cell keeps its band pSD 0.155 um below the top edge.
+   * - T5
+     - Nothing bounded shapes at the rail edges or GatPoly at the side edges. An NMOS Activ bottom at 0.20 um trips TGO.a at a bottom row end, a ptap crossing y = 0 by 0.10 um is not flagged at all, and GatPoly near a side edge can break Gat.b across an abutment.
+     - degrades lone cells and row ends
+     - Gates keep TGO.c (0.34 um) and ties TGO.a (0.27 um) from the top and bottom edges, and GatPoly keeps half of Gat.b (0.09 um) from the side edges. The primitives refuse shapes that come closer.
+     - Tests of each limit at the value and one grid step past it, and a test that every drawn cell keeps them.
+   * - T6
+     - Rows that end at staggered points pinch ThickGateOx. Where one row ends at the x where the flipped row beside it begins, the two 0.19 um overhangs meet in a 0.38 um neck (TGO.f).
+     - none for the lanes block
+     - No fix. The block has a rectangular core with no macro, so every row ends at the same x. A floorplan with a macro or a notched core would need its row ends aligned or filled.
+     - The routed check of the block (pending ``nuxio:routed``). The diagonal placements complete both rows with FILL1, as a placed block does.
+   * - T7
+     - A VDD12 island whose bottom lies y above the bottom edge faces the island of the row flipped about VSS across a gap of 2 y. The deck may take the two islands as different nets, which asks for NW.b1 (1.8 um) between them.
+     - may break the block around the shifters
+     - The island keeps its bottom at least 0.9 um (half of NW.b1) above the bottom edge, next to the top limit of finding 14 (island top at most 2.89 um).
+     - Not built yet. It comes with the island primitive of LSUP_X1, whose abutment check meets the cell above and below itself (pending ``cells:LSUP_X1``).

@@ -12,6 +12,8 @@ Every cell is drawn by its own Python script over klayout.db from one rule table
 | TAP | well and substrate ties | VDD33, VSS | 2 | 4.84 um2 | drawn, LEF |
 | FILL1, FILL2, FILL4 | filler | VDD33, VSS | 1, 2, 4 | 2.42 to 9.68 um2 | drawn, LEF (CLASS CORE SPACER) |
 
+The areas are the figures of `signoff run signoff/nuxio.toml` on commit cacf5e5.
+
 The other cells of the library (LSUP_X1, LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, ISOHI_X1, INV_X4, BUF_X2, NAND2_X1, TIEHI, TIELO) are not drawn yet and stand in signoff/pending.
 
 ## Row template
