@@ -1,5 +1,3 @@
-"""Drawing primitives over klayout.db for the row template of the rule table."""
-
 import math
 from dataclasses import dataclass
 from pathlib import Path

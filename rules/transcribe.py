@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Write rules/sg13g2.toml from the rule values of the kit's KLayout DRC deck.
-
-Values come from the JSON file that run_drc.py loads. Rules that the JSON
-lacks take their value from the deck's rule documents. Sections come from
-the main rule document, by rule prefix.
-"""
-
 import argparse
 import json
 import math
@@ -345,7 +338,8 @@ def find_values(kit_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    # values come from the JSON file that run_drc.py loads, else from the rule documents
+    parser = argparse.ArgumentParser(description="Write rules/sg13g2.toml from the rule values of the kit's KLayout DRC deck.")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--values", help="rule value file (default: the one run_drc.py loads)")
     parser.add_argument("--docs", nargs="*", help="rule documents (default: the deck's)")

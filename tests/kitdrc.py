@@ -1,5 +1,3 @@
-"""One run of the kit's run_drc.py and its report, for the tests that need the deck."""
-
 import os
 import re
 import shutil

@@ -169,35 +169,25 @@ def test_device_activ_at_and_past_its_margin(kind, margin, label, side):
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
-def test_well_tie_at_and_past_its_margin(side):
+@pytest.mark.parametrize("kind, margin, label", [
+    ("ntap", "ntap_margin", "well tie Activ"), ("ptap", "psd_margin", "substrate tie pSD")])
+def test_tie_at_and_past_its_margin(kind, margin, label, side):
     rules = table()
-    gap = rules.template["ntap_margin"]
+    gap = rules.template[margin]
 
     def tie(gap):
         cell = margin_cell()
-        left = gap if side == "left" else round(cell.width - gap - 0.6, 4)
-        cell.ntap(Box(left, 3.7, round(left + 0.6, 4), 4.4))
-
-    tie(gap)
-    with pytest.raises(DrawError, match=f"well tie Activ {round(gap - rules.grid, 4)} um from the {side}"):
-        tie(round(gap - rules.grid, 4))
-
-
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_substrate_tie_pSD_at_and_past_its_margin(side):
-    rules = table()
-    gap = rules.template["psd_margin"]
-
-    def tie(gap):
-        cell = margin_cell()
-        enclosure = cell.ptap_enclosure()
-        left = round(gap + enclosure, 4) if side == "left" else round(cell.width - gap - enclosure - 0.6, 4)
-        cell.ptap(Box(left, 0.3, round(left + 0.6, 4), 1.0))
+        # the substrate tie's margin is measured on its pSD
+        offset = round(gap + cell.ptap_enclosure(), 4) if kind == "ptap" else gap
+        left = offset if side == "left" else round(cell.width - offset - 0.6, 4)
+        bottom = 0.3 if kind == "ptap" else 3.7
+        getattr(cell, kind)(Box(left, bottom, round(left + 0.6, 4), round(bottom + 0.7, 4)))
         return cell
 
-    implant = um_box(region(tie(gap), "pSD").bbox())
-    assert round(implant.left if side == "left" else margin_cell().width - implant.right, 4) == gap
-    with pytest.raises(DrawError, match=f"substrate tie pSD {round(gap - rules.grid, 4)} um from the {side}"):
+    shape = "pSD" if kind == "ptap" else "Activ"
+    drawn = um_box(region(tie(gap), shape).bbox())
+    assert round(drawn.left if side == "left" else margin_cell().width - drawn.right, 4) == gap
+    with pytest.raises(DrawError, match=f"{label} {round(gap - rules.grid, 4)} um from the {side}"):
         tie(round(gap - rules.grid, 4))
 
 

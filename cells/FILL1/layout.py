@@ -1,5 +1,3 @@
-"""FILL1 layout: the row template over 1 site."""
-
 import sys
 from pathlib import Path
 

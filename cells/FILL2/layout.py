@@ -1,5 +1,3 @@
-"""FILL2 layout: the row template over 2 sites."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""FILL4 layout: the row template over 4 sites."""
-
 import sys
 from pathlib import Path
 

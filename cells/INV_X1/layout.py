@@ -1,5 +1,3 @@
-"""INV_X1 layout: one sg13_hv NMOS and one sg13_hv PMOS on VDD33."""
-
 import sys
 from pathlib import Path
 

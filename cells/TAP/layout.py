@@ -1,5 +1,3 @@
-"""TAP layout: an ntap1 under VDD33 and a ptap1 under VSS."""
-
 import sys
 from pathlib import Path
 

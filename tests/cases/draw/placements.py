@@ -1,13 +1,10 @@
-"""Lone cells and small row assemblies for one run of the kit's deck, in one flat GDS."""
-
 import importlib.util
 from itertools import product
 from pathlib import Path
 
 import klayout.db as db
 
-from nuxio.draw import Box, Cell
-from nuxio.rules import table
+from nuxio.draw import DBU, Box, Cell
 
 ROOT = Path(__file__).resolve().parents[3]
 TOP = "NXPLACED"
@@ -127,7 +124,7 @@ def cases():
 def draw(path):
     """Write the flat GDS; return case name -> (outline in um, rules it must trip)."""
     layout = db.Layout()
-    layout.dbu = table().template["grid"] / 5
+    layout.dbu = DBU
     top = layout.create_cell(TOP)
     copies = {}
     outlines = {}
