@@ -74,7 +74,7 @@ First findings
 Second findings
 ---------------
 
-The four cases were found by reading the plan. R4 follows from the stage budgets by arithmetic. R1 to R3 were each checked with the shortest simulation that would show them, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``signoff extract`` of INV_X1, then ``python3 -m nuxio.review``) on commit 1dafcba.
+The four cases were found by reading the plan. R4 follows from the stage budgets by arithmetic. R1 to R3 were each checked with the shortest simulation that would show them, on INV_X1 as extracted by ``signoff extract``: the sg13_hv inverter is the gate that a floating shifter output drives, and the receiver's input stages are sg13_hv inverters of the same kind. The figures come from ``make review`` (``signoff extract`` of INV_X1, then ``python3 -m nuxio.review``) on commit 1dafcba. ``make review`` on commit ea8c503, whose INV_X1 has a 0.96 um PMOS in place of 1.12 um, gave a crossover peak of 77 to 135 uA, a lowest switching point of 0.458 of VDD12 and 0.385 of VDD33 at fs_cold (0.467 and 0.392 at fast_cold), and a rise of 1128 ps at cold against 827 ps at slow, so R1 to R3 still hold.
 
 .. list-table::
    :header-rows: 1
