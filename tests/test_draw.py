@@ -9,15 +9,9 @@ from nuxio.draw import Box, Cell, DrawError
 from nuxio.rules import table
 
 from kitdrc import marker_box, read_report, run_drc
+from layouts import load_layout, vdd12_cell
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load_layout(cell):
-    spec = importlib.util.spec_from_file_location(f"layout_{cell}", ROOT / "cells" / cell / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.build()
 
 
 def region(cell, layer):
@@ -268,13 +262,6 @@ def test_poly_contact_at_and_past_its_side_margin(side):
 
 
 # VDD12 PIN
-
-def vdd12_cell(column):
-    cell = Cell("NXVDD12", 6)
-    cell.frame()
-    cell.vdd12_pin(column, 1.26, 3.78)
-    return cell
-
 
 def test_vdd12_pin_encloses_its_via():
     rules = table()

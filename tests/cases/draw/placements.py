@@ -1,12 +1,10 @@
-import importlib.util
 from itertools import product
-from pathlib import Path
 
 import klayout.db as db
 
-from nuxio.draw import DBU, Box, Cell
+from layouts import load_layout, vdd12_cell
+from nuxio.draw import DBU, Box
 
-ROOT = Path(__file__).resolve().parents[3]
 TOP = "NXPLACED"
 DRAWN = ["INV_X1", "TAP", "FILL1", "FILL2", "FILL4"]
 COLUMNS = 20
@@ -14,25 +12,11 @@ PITCH_X = 10.0  # um, beyond NW.b1 between the bands of two cases
 PITCH_Y = 16.0
 
 
-def cell_script(name):
-    spec = importlib.util.spec_from_file_location(f"layout_{name}", ROOT / "cells" / name / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.build()
-
-
 # LONE CELLS
-
-def vdd12_pin():
-    cell = Cell("NXVDD12", 6)
-    cell.frame()
-    cell.vdd12_pin(1, 1.26, 3.78)
-    return cell
-
 
 def fill1_oxide_at_edges():
     """FILL1 with its ThickGateOx cut back to the side edges, 0.48 um wide."""
-    cell = cell_script("FILL1")
+    cell = load_layout("FILL1")
     cell.top.shapes(cell.layer("ThickGateOx")).clear()
     cell.rect("ThickGateOx", Box(0, 0, cell.width, cell.height))
     return cell
@@ -40,7 +24,7 @@ def fill1_oxide_at_edges():
 
 def inv_x1_pSD_high():
     """INV_X1 with its band pSD raised one grid step past the top margin."""
-    cell = cell_script("INV_X1")
+    cell = load_layout("INV_X1")
     template = cell.template
     top = round(template["height"] - template["band_psd_top_margin"], 4)
     cell.rect("pSD", Box(0, round(top - 0.1, 4), cell.width, round(top + cell.rules.grid, 4)))
@@ -49,7 +33,7 @@ def inv_x1_pSD_high():
 
 def inv_x1_pSD_over_top():
     """INV_X1 with its band pSD carried up to 5.06 um, as a PMOS 0.4 um below it would draw it."""
-    cell = cell_script("INV_X1")
+    cell = load_layout("INV_X1")
     cell.rect("pSD", Box(0, 4.5, cell.width, round(cell.height + 0.02, 4)))
     return cell
 
@@ -104,9 +88,9 @@ def stacked(cell, cells):
 
 def cases():
     """Case name -> (placements, rules it must trip)."""
-    cells = {name: cell_script(name) for name in DRAWN}
+    cells = {name: load_layout(name) for name in DRAWN}
     found = {
-        "vdd12_pin": ([(vdd12_pin(), db.DCplxTrans())], set()),
+        "vdd12_pin": ([(vdd12_cell(1), db.DCplxTrans())], set()),
         "fill1": ([(cells["FILL1"], db.DCplxTrans())], set()),
         "fill1_oxide_at_edges": ([(fill1_oxide_at_edges(), db.DCplxTrans())], {"TGO.f"}),
         "inv_x1_stacked": (stacked(cells["INV_X1"], cells), set()),
