@@ -3,14 +3,20 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CELLS := INV_X1 TAP FILL1 FILL2 FILL4
+CORNERS := typ slow
+JOBS ?= $(shell nproc)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/nuxio_site.lef
+CDL := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/nuxio_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds lef views rules test pytest signoff pending review clean
+.PHONY: all gds lef extract lib verilog views rules test pytest signoff pending review clean
 
-all: gds lef
+all: gds lef lib verilog
 
 # LAYOUT
 gds: $(GDS)
@@ -27,10 +33,28 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl nuxio/lef.py
 build/lef/nuxio_site.lef: nuxio/lef.py rules/sg13g2.toml
 	$(PYTHON) -m nuxio.lef --out build/lef --site
 
+# EXTRACTION AND CHARACTERISATION
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CDL)
+	signoff extract signoff/nuxio.toml $(CELLS)
+
+lib: $(LIB)
+
+build/lib/nuxio_%.lib: $(EXTRACTED) $(LEF) $(CDL) nuxio/characterize.py nuxio/cdl.py nuxio/function.py nuxio/spice.py
+	$(PYTHON) -m nuxio.characterize --corner $* --workers $(JOBS) $(CELLS)
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/nuxio_typ.lib $(CDL) nuxio/verilog.py nuxio/liberty.py
+	$(PYTHON) -m nuxio.verilog --lib build/lib/nuxio_typ.lib $(CELLS)
+
 # Committed views are refreshed from a build; signoff's rebuilt check holds them equal.
-views: lef
-	mkdir -p views/lef
+views: lef lib verilog
+	mkdir -p views/lef views/lib views/verilog
 	cp $(LEF) views/lef/
+	cp $(LIB) views/lib/
+	cp $(VERILOG) views/verilog/
 
 rules:
 	$(PYTHON) rules/transcribe.py

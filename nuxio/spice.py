@@ -90,7 +90,8 @@ def run(deck, folder, expected, limit_s=RUN_LIMIT_S):
     spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise SpiceError(f"no kit .spiceinit at {spiceinit}")
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    # ngspice takes as many threads as cores unless told, and the runs are spread over the cores already
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
