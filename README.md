@@ -8,9 +8,9 @@ Every cell is drawn by its own Python script over klayout.db from one rule table
 
 | cell | function | supplies | sites | area | state |
 |---|---|---|---|---|---|
-| INV_X1 | Y = !A | VDD33, VSS | 3 | 7.26 um2 | drawn, LEF |
-| TAP | well and substrate ties | VDD33, VSS | 2 | 4.84 um2 | drawn, LEF |
-| FILL1, FILL2, FILL4 | filler | VDD33, VSS | 1, 2, 4 | 2.42 to 9.68 um2 | drawn, LEF (CLASS CORE SPACER) |
+| INV_X1 | Y = !A | VDD33, VSS | 3 | 7.26 um2 | drawn, LEF, Liberty, Verilog, datasheet |
+| TAP | well and substrate ties | VDD33, VSS | 2 | 4.84 um2 | drawn, LEF, Liberty, Verilog, datasheet |
+| FILL1, FILL2, FILL4 | filler | VDD33, VSS | 1, 2, 4 | 2.42 to 9.68 um2 | drawn, LEF (CLASS CORE SPACER), Liberty, Verilog, datasheet |
 
 The areas are the figures of `signoff run signoff/nuxio.toml` on commit cacf5e5.
 
@@ -43,11 +43,30 @@ Shapes keep these distances from the cell's edges, so any two cells abut cleanly
 
 rules/sg13g2.toml gives each template distance with its derivation, and the drawing primitives refuse a shape that comes closer. The band pSD limit costs INV_X1 some PMOS width (0.96 um), because the PMOS gate must keep pSD.i1 (0.4 um) inside its pSD.
 
+## Characterisation
+
+nuxio/characterize.py runs ngspice, one thread per run, on the netlist that `signoff extract` writes, with the kit's models of the corner. It writes views/lib/nuxio_typ.lib (mos_tt, 3.30 V, 25 C) and views/lib/nuxio_slow.lib (mos_ss, 3.00 V, 125 C), with one voltage_map for each of VDD33, VDD12 and VSS.
+
+| item | value |
+|---|---|
+| input slew (20 to 80 %) | 0.02, 0.08, 0.25, 0.6, 1.5 ns, plus each midpoint where the table bends |
+| load, X1 | 1, 4, 10, 25, 60 fF, plus each midpoint where the table bends (X4 cells four times these) |
+| delay | input's 50 % to output's 50 %, each in its own domain |
+| transition | 20 to 80 % of the output's domain |
+| input ramp | a straight ramp |
+| slowest side state | each delay is that of the side state that gives the longest delay |
+| internal energy | energy from each supply pin, less its leakage over the window, and less C V^2 of the load on the rising output from the output's own supply |
+| leakage | per input state and supply pin |
+
+A midpoint is added to an axis where straight interpolation between its neighbours misses the simulated delay or transition by more than 2 % and 1 ps. Each output must settle within 2 % of its rail before the next input edge, or the run fails. nuxio/verilog.py writes each Verilog model with a specify block read from the typical Liberty at 0.25 ns and the plan's load.
+
+TAP and the fillers have no logic. signoff judges them by the leakage bench (nuxio/leakage.py), which prints the worst-state leakage of every drawn cell. Their extracted netlists hold no device, so that figure is zero for them, and it says only that the cells add no path between the supplies.
+
 ## Set-up
 
 The machine needs the tools of the kit's flow: KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). On a fresh machine, two commands are needed.
 
-Build the library (GDS and LEF of every drawn cell):
+Build the library (GDS, LEF, extracted netlists, Liberty at the typical and slow corners, and Verilog of every drawn cell):
 
     make
 
@@ -55,7 +74,7 @@ Run the tests (rule table, rule cases against the kit's deck, drawing primitives
 
     make test
 
-`make views` refreshes the committed LEF in views/lef from a build, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
+`make views` refreshes the committed LEF, Liberty and Verilog in views/ from a build, `make datasheets` writes doc/datasheets and doc/energy.md from the committed Liberty and fresh runs of the energy and leakage benches, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
 
 ## Sign-off
 
@@ -66,9 +85,9 @@ The library is judged by the `signoff` command, which the project needs on the m
 | path | contents |
 |---|---|
 | rules/ | rule table sg13g2.toml and its transcriber |
-| nuxio/ | drawing primitives, rule table reader, LEF writer |
+| nuxio/ | drawing primitives, rule table reader, LEF writer, characteriser, Liberty reader, Verilog and datasheet writers, energy and leakage benches |
 | cells/CELL/ | schematic (CDL) and layout script of one cell |
-| views/lef/ | committed LEF, equal to a fresh build |
+| views/ | committed LEF, Liberty (nuxio_typ.lib, nuxio_slow.lib) and Verilog, equal to a fresh build |
 | tests/ | unit tests; tests/cases/ holds the inputs we write |
 | signoff/ | sign-off configuration, limits and the pending list |
-| doc/ | design review table and CI stage times |
+| doc/ | design review table, CI stage times, datasheets and the energy report |
