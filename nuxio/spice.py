@@ -83,13 +83,16 @@ def parse_measures(text, expected):
     return values
 
 
-def run(deck, folder, expected, limit_s=RUN_LIMIT_S):
-    """Run one deck in its own folder with one thread; return the expected measures."""
+def run(deck, folder, expected, limit_s=RUN_LIMIT_S, spiceinit=None):
+    """Run one deck in its own folder with one thread; return the expected measures.
+
+    spiceinit replaces the kit's .spiceinit, as under signoff, whose own one is in SPICE_USERINIT_DIR.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit = Path(spiceinit) if spiceinit else pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
-        raise SpiceError(f"no kit .spiceinit at {spiceinit}")
+        raise SpiceError(f"no .spiceinit at {spiceinit}")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
