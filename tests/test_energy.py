@@ -1,0 +1,316 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from nuxio import energy, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "energy"
+PINS = CASES / "pins.cdl"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+\.\d+)$")
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """Extracted INV_X1 and sg13g2_inv_1, written by signoff into a folder of the test's own."""
+    if not (ROOT / "build" / "gds" / "INV_X1.gds").is_file():
+        pytest.fail("build/gds/INV_X1.gds is missing; make gds builds it")
+    folder = tmp_path_factory.mktemp("energy_extract")
+    done = subprocess.run(["signoff", "extract", "signoff/nuxio.toml", "INV_X1", "sg13g2_inv_1",
+                           "--out", str(folder / "logs"), "--to", str(folder / "extracted")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in ("INV_X1", "sg13g2_inv_1")}
+    for path in paths.values():
+        assert path.is_file(), f"signoff extract wrote no {path.name}"
+    return paths
+
+
+@pytest.fixture(scope="session")
+def typ():
+    return spice.corners()["typ"]
+
+
+# PINS FROM THE SCHEMATIC
+
+def test_pins_of_inv_x1():
+    pins = energy.cell_pins("INV_X1")
+    assert pins.inputs == {"A": "VDD33"} and pins.output == "Y" and pins.output_domain == "VDD33"
+    assert pins.supplies == {"VDD33": "VDD33"} and pins.grounds == ["VSS"]
+
+
+def test_pins_of_a_two_supply_cell():
+    pins = energy.read_pins(PINS, "NXLSUP")
+    assert pins.inputs == {"A": "VDD12"} and pins.output_domain == "VDD33"
+    assert pins.supplies == {"VDD12": "VDD12", "VDD33": "VDD33"}
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("NXINV_NO_PINDOMAIN", "no \\*.PINDOMAIN line"),
+    ("NXINV_GARBLED_ENTRY", "entry 'A=VDD33' is garbled"),
+    ("NXINV_UNKNOWN_DOMAIN", "entry 'A:VDD5' is garbled"),
+    ("NXINV_MISSING_ENTRY", "PINDOMAIN gives no domain for Y"),
+    ("NXINV_TWICE", "PINDOMAIN names A twice"),
+    ("NXINV_FOREIGN_DOMAIN", "domain VDD12, which is not a port"),
+    ("NXINV_NOT_A_PORT", "B is not a port"),
+    ("NXINV_NO_PININFO", "no \\*.PININFO line"),
+    ("NXINV_NO_DIRECTION", "PININFO gives no direction for Y"),
+    ("NXINV_TWO_OUTPUTS", "2 output pins"),
+    ("NXMISSING", "no .SUBCKT NXMISSING"),
+])
+def test_bad_schematic_fails(cell, message):
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.read_pins(PINS, cell)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(energy.EnergyError, match="no schematic"):
+        energy.read_pins(tmp_path / "NXINV.cdl", "NXINV")
+
+
+def test_unlisted_side_input_fails():
+    with pytest.raises(energy.EnergyError, match="no held level for input B"):
+        energy.read_pins(PINS, "NXNAND2").side_levels()
+
+
+@pytest.mark.parametrize("cell, load", [("INV_X1", 10), ("BUF_X2", 10), ("INV_X4", 40)])
+def test_load_by_drive(cell, load):
+    assert energy.load_of(cell) == load
+
+
+def test_cell_without_drive_has_no_load():
+    with pytest.raises(energy.EnergyError, match="no load"):
+        energy.load_of("TIEHI")
+
+
+# DECK
+
+NETLIST_PORTS = """.subckt NXLSUP A Y VDD12 VDD33 VSS
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt INV_X1 A Y VDD33 VSS
+.ends
+"""
+
+
+def test_input_of_the_core_domain_is_driven_on_vdd12(typ):
+    dut = energy.read_pins(PINS, "NXLSUP")
+    text, _ = energy.deck(dut, energy.driver_pins("VDD12"), typ, [], NETLIST_PORTS, 10)
+    assert "vdriver driver_supply 0 1.2" in text
+    assert "xdriver dut_in ramp driver_supply 0 sg13g2_inv_1" in text
+    assert "xdut dut_in dut_out dut_vdd12 dut_vdd33 0 NXLSUP" in text
+    assert "vdut_vdd12 dut_vdd12 0 1.2" in text and "vdut_vdd33 dut_vdd33 0 3.3" in text
+
+
+def test_input_of_the_io_domain_is_driven_by_inv_x1(typ):
+    dut = energy.read_pins(PINS, "NXINV")
+    driver = energy.driver_pins(dut.inputs["A"])
+    assert driver.cell == "INV_X1" and driver.output_domain == "VDD33"
+
+
+def test_side_input_is_held_at_its_listed_level(typ):
+    netlist = NETLIST_PORTS + ".subckt NAND2_X1 A B Y VDD33 VSS\n.ends\n"
+    text, _ = energy.deck(energy.read_pins(PINS, "NAND2_X1"), energy.driver_pins("VDD33"), typ, [], netlist, 10)
+    assert "vside_b side_b 0 3.3" in text and "xdut dut_in side_b dut_out dut_vdd33 0 NAND2_X1" in text
+
+
+def test_netlist_with_other_ports_fails(typ):
+    netlist = NETLIST_PORTS.replace("NXLSUP A Y VDD12 VDD33 VSS", "NXLSUP A Y VDD33 VSS")
+    with pytest.raises(energy.EnergyError, match="has ports"):
+        energy.deck(energy.read_pins(PINS, "NXLSUP"), energy.KIT_INV, typ, [], netlist, 10)
+
+
+def test_netlist_without_the_driver_fails(typ):
+    netlist = NETLIST_PORTS.replace("sg13g2_inv_1", "sg13g2_buf_1")
+    with pytest.raises(energy.EnergyError, match="no subcircuit sg13g2_inv_1"):
+        energy.deck(energy.read_pins(PINS, "NXLSUP"), energy.KIT_INV, typ, [], netlist, 10)
+
+
+# FIGURES FROM THE MEASURES
+
+def values(out_first, out_second):
+    return {"e_vdd33_first": 140e-15, "e_vdd33_second": -5e-15, "e_driver_first": -5e-15,
+            "e_driver_second": 75e-15, "delay_first": 0.105e-9, "delay_second": 0.062e-9,
+            "out_first": out_first, "out_second": out_second}
+
+
+def test_rising_output_in_the_first_window():
+    found = energy.figures(values(3.3, 0.0), energy.cell_pins("INV_X1"), 3.3)
+    assert found["vdd33_rise_fj"] == pytest.approx(140) and found["vdd33_fall_fj"] == pytest.approx(-5)
+    assert found["delay_rise_ns"] == pytest.approx(0.105) and found["delay_fall_ns"] == pytest.approx(0.062)
+    assert found["vdd33_fj"] == pytest.approx(67.5) and found["driver_fj"] == pytest.approx(35)
+
+
+def test_rising_output_in_the_second_window():
+    found = energy.figures(values(0.0, 3.3), energy.cell_pins("INV_X1"), 3.3)
+    assert found["vdd33_rise_fj"] == pytest.approx(-5) and found["vdd33_fall_fj"] == pytest.approx(140)
+    assert found["delay_rise_ns"] == pytest.approx(0.062) and found["delay_fall_ns"] == pytest.approx(0.105)
+
+
+@pytest.mark.parametrize("high, low", [(0.91, 0.0), (1.0, 0.09)])
+def test_output_just_within_the_settled_share(high, low):
+    energy.figures(values(high * 3.3, low * 3.3), energy.cell_pins("INV_X1"), 3.3)
+
+
+@pytest.mark.parametrize("high, low", [(0.89, 0.0), (1.0, 0.11)])
+def test_output_just_past_the_settled_share_fails(high, low):
+    with pytest.raises(energy.EnergyError, match="not settled"):
+        energy.figures(values(high * 3.3, low * 3.3), energy.cell_pins("INV_X1"), 3.3)
+
+
+def test_output_that_does_not_switch_fails():
+    with pytest.raises(energy.EnergyError, match="did not switch"):
+        energy.figures(values(3.3, 3.3), energy.cell_pins("INV_X1"), 3.3)
+
+
+# NGSPICE OUTPUT
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints the given text and exits 0."""
+    def install(text):
+        output = tmp_path / "output.txt"
+        output.write_text(text)
+        program = tmp_path / "bin" / "ngspice"
+        program.parent.mkdir()
+        program.write_text(f"#!/bin/sh\ncat {output}\n")
+        program.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{program.parent}:/usr/bin:/bin")
+    return install
+
+
+def measure_fake(tmp_path, typ):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt INV_X1 A Y VDD33 VSS\n.ends\n")
+    return energy.measure("INV_X1", typ, [netlist], tmp_path / "run")
+
+
+def test_ngspice_output_is_read(fake_ngspice, tmp_path, typ):
+    fake_ngspice((CASES / "inv_x1_typ.out").read_text())
+    found = measure_fake(tmp_path, typ)
+    assert found["vdd33_rise_fj"] == pytest.approx(140.275) and found["delay_fall_ns"] == pytest.approx(0.06166, rel=1e-3)
+
+
+def test_empty_ngspice_output_fails(fake_ngspice, tmp_path, typ):
+    fake_ngspice("")
+    with pytest.raises(spice.SpiceError, match="no value for"):
+        measure_fake(tmp_path, typ)
+
+
+def test_missing_measure_fails(fake_ngspice, tmp_path, typ):
+    text = (CASES / "inv_x1_typ.out").read_text()
+    fake_ngspice("\n".join(line for line in text.splitlines() if not line.startswith("e_vdd33_second")))
+    with pytest.raises(spice.SpiceError, match="no value for e_vdd33_second"):
+        measure_fake(tmp_path, typ)
+
+
+def test_garbled_measure_fails(fake_ngspice, tmp_path, typ):
+    text = (CASES / "inv_x1_typ.out").read_text()
+    fake_ngspice(text.replace("e_vdd33_first       =  1.40275e-13", "e_vdd33_first       =  1.40#75e-13"))
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        measure_fake(tmp_path, typ)
+
+
+def test_failed_measure_line_fails(fake_ngspice, tmp_path, typ):
+    text = (CASES / "inv_x1_typ.out").read_text()
+    fake_ngspice(text + " meas tran delay_second trig v(dut_in) val=1.65 td=5.25n cross=1 failed!\n")
+    with pytest.raises(spice.SpiceError, match="delay_second failed"):
+        measure_fake(tmp_path, typ)
+
+
+def test_cell_that_never_switches_fails(tmp_path, typ):
+    with pytest.raises(spice.SpiceError, match="reported an error"):
+        energy.measure("INV_X1", typ, [CASES / "INV_X1_stuck.spice"], tmp_path / "run")
+
+
+def test_missing_netlist_fails(tmp_path, typ):
+    with pytest.raises(energy.EnergyError, match="no netlist"):
+        energy.measure("INV_X1", typ, [tmp_path / "INV_X1.spice"], tmp_path / "run")
+
+
+def test_missing_kit_levelup_fails(tmp_path, typ, monkeypatch, extracted):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(energy.EnergyError, match="no kit netlist of sg13g2_LevelUp"):
+        energy.measure_kit(typ, list(extracted.values()), tmp_path / "run", 10)
+
+
+# HAND CALCULATION
+
+def test_rising_energy_grows_by_the_load_c_v_squared(tmp_path, typ, extracted):
+    """A 30 fF larger load draws 30 fF x VDD33^2 more from VDD33 on the rising output only.
+
+    5% covers the crossover current's change with the slower output edge (0.7% measured at typ),
+    while a factor of 2 is 50% off and a swapped edge puts the difference on the falling output.
+    """
+    small = energy.measure("INV_X1", typ, [extracted["INV_X1"]], tmp_path / "small", load_ff=10)
+    large = energy.measure("INV_X1", typ, [extracted["INV_X1"]], tmp_path / "large", load_ff=40)
+    expected = 30 * typ.vdd33 ** 2
+    assert large["vdd33_rise_fj"] - small["vdd33_rise_fj"] == pytest.approx(expected, rel=0.05)
+    for found in (small, large):
+        assert abs(found["vdd33_fall_fj"]) < 0.05 * expected
+    assert large["driver_fj"] == pytest.approx(small["driver_fj"], rel=0.01)
+
+
+# COMMAND BENCH UNDER SIGNOFF
+
+@pytest.fixture
+def signoff_environment(tmp_path, typ, extracted, monkeypatch):
+    """The variables and files that signoff gives a command bench, made the same way."""
+    header = tmp_path / "header.spice"
+    header.write_text(f"* typ\n{spice.model_lines(typ)}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in extracted.values()))
+    userinit = tmp_path / "spice"
+    userinit.mkdir()
+    kit_init = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (userinit / ".spiceinit").write_text(kit_init.read_text() + "\n* the command bench's own copy\n")
+    settings = {"SIGNOFF_CORNER": "typ", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3",
+                "SIGNOFF_VDD12": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path / "run"),
+                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header),
+                "SPICE_USERINIT_DIR": str(userinit)}
+    (tmp_path / "run").mkdir()
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    return settings
+
+
+def test_command_bench_prints_every_figure(signoff_environment, capsys):
+    assert energy.main(["INV_X1"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    found = {}
+    for line in printed:
+        match = FIGURE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        found[match.group(1)] = float(match.group(2))
+    names = ["vdd33_rise_fj", "vdd33_fall_fj", "vdd33_fj", "driver_fj", "delay_rise_ns", "delay_fall_ns",
+             "kit_inv_vdd12_fj", "kit_inv_driver_fj", "kit_levelup_vdd33_fj", "kit_levelup_vdd12_fj",
+             "kit_levelup_driver_fj", "kit_levelup_delay_rise_ns", "kit_levelup_delay_fall_ns"]
+    assert all(name in found for name in names)
+    assert 300 < found["kit_levelup_vdd33_fj"] < 500
+    deck = (Path(signoff_environment["SIGNOFF_DIR"]) / "dut" / "deck.sp").read_text()
+    assert f".include {signoff_environment['SIGNOFF_NETLIST']}" in deck
+    assert f".include {signoff_environment['SIGNOFF_HEADER']}" in deck
+    userinit = Path(signoff_environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    assert (Path(signoff_environment["SIGNOFF_DIR"]) / "dut" / ".spiceinit").read_text() == userinit.read_text()
+
+
+def test_command_bench_without_the_driver_fails(signoff_environment, extracted, capsys):
+    Path(signoff_environment["SIGNOFF_NETLIST"]).write_text(extracted["INV_X1"].read_text())
+    assert energy.main(["INV_X1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no subcircuit sg13g2_inv_1" in captured.err
+
+
+def test_command_bench_without_a_setting_fails(signoff_environment, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD12")
+    assert energy.main(["INV_X1"]) == 1
+    assert "SIGNOFF_VDD12" in capsys.readouterr().err
+
+
+def test_command_bench_without_spiceinit_fails(signoff_environment, capsys):
+    (Path(signoff_environment["SPICE_USERINIT_DIR"]) / ".spiceinit").unlink()
+    assert energy.main(["INV_X1"]) == 1
+    assert "no .spiceinit" in capsys.readouterr().err
