@@ -51,11 +51,31 @@ Build the library (GDS and LEF of every drawn cell):
 
     make
 
-Run the tests (rule table, rule cases against the kit's deck, drawing primitives, lone cells in the kit's deck, LEF writer):
+Run the tests (rule table, rule cases against the kit's deck, drawing primitives, lone cells in the kit's deck, LEF writer, energy bench). The energy bench's tests extract INV_X1 from its GDS, so `make test` builds the GDS first:
 
     make test
 
 `make views` refreshes the committed LEF in views/lef from a build, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
+
+## Energy bench
+
+nuxio/energy.py measures the energy per transition that a cell draws from each of its supplies, and places the kit's sg13g2_inv_1 and sg13g2_LevelUp beside it at the same load. Each cell under test has its own source on every supply pin. Its input is driven by sg13g2_inv_1 on VDD12 or by INV_X1 on VDD33, after the input's domain in the CDL, and the driver's input is an ideal ramp of 100 ps. The load is 10 fF (40 fF on an X4 cell). One transient per cell holds a rising and a falling output, and each supply's power is integrated over a window of 5 ns around each edge.
+
+`signoff run` calls it as a command bench, one entry per cell, with the cells in the entry's `cell` list extracted into one netlist. Outside signoff it runs on build/extracted (after `signoff extract signoff/nuxio.toml CELL INV_X1 sg13g2_inv_1`):
+
+    python3 -m nuxio.energy INV_X1 --corner typ
+
+| figure | meaning |
+|---|---|
+| vdd33_rise_fj, vdd33_fall_fj | energy from VDD33 on the rising and the falling output (fJ) |
+| vdd33_fj | mean of the two |
+| vdd12_rise_fj, vdd12_fall_fj, vdd12_fj | the same from VDD12, for a cell with a VDD12 pin |
+| driver_fj | energy from the driver's supply, mean of both edges |
+| delay_rise_ns, delay_fall_ns | input 50% to output 50%, each in its own domain |
+| kit_inv_* | the same figures for sg13g2_inv_1 on VDD12, driven by sg13g2_inv_1 |
+| kit_levelup_* | the same figures for sg13g2_LevelUp, driven by sg13g2_inv_1 |
+
+The sg13g2_LevelUp figures come from the kit's schematic netlist of the I/O library, read from the kit at run time, so they hold no wiring capacitance. `signoff extract` cannot extract that cell, because it finds no schematic of it.
 
 ## Sign-off
 
