@@ -40,7 +40,7 @@ def worst_state(leakage):
     return max(leakage, key=lambda pair: sum(pair[1].values()))
 
 
-def measure(names, corner, netlist, folder, header=None, workers=2):
+def measure(names, corner, netlist, folder, header=None, workers=2, spiceinit=None):
     """Worst-state leakage current in nA of each cell, from all its supplies."""
     jobs, cells = [], []
     for name in names:
@@ -50,7 +50,7 @@ def measure(names, corner, netlist, folder, header=None, workers=2):
             raise characterize.CharacterizeError(f"{name}: the netlist's ports {ports} are not the schematic's {cell.ports}")
         states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
         deck, prints = characterize.leakage_deck(cell, ports, text, corner, states, header)
-        jobs.append((deck, Path(folder) / name, prints))
+        jobs.append((deck, Path(folder) / name, prints, spice.RUN_LIMIT_S, spiceinit))
         cells.append((cell, states))
     found = {}
     for (cell, states), values in zip(cells, spice.run_many(jobs, workers)):
@@ -68,6 +68,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(spice.ROOT / "build" / "leakage"))
     args = parser.parse_args(argv)
     try:
+        spiceinit = None
         if args.corner:
             corner, header = spice.corners()[args.corner], None
             netlist = "\n".join(characterize.netlist_of(name)[0] for name in args.cells)
@@ -77,7 +78,8 @@ def main(argv=None):
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             folder = Path(os.environ["SIGNOFF_DIR"]) / "leakage"
-        results = measure(args.cells, corner, netlist, folder, header)
+            spiceinit = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+        results = measure(args.cells, corner, netlist, folder, header, spiceinit=spiceinit)
     except (characterize.CharacterizeError, cdl.CdlError, spice.SpiceError, KeyError, OSError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1
