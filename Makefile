@@ -14,7 +14,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds lef extract lib verilog views rules test pytest signoff pending review clean
+.PHONY: all gds lef extract lib verilog views datasheets rules test pytest signoff pending review clean
 
 all: gds lef lib verilog
 
@@ -55,6 +55,14 @@ views: lef lib verilog
 	cp $(LEF) views/lef/
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
+
+# The energy bench places the kit's inverter beside each cell.
+build/extracted/sg13g2_inv_1.spice:
+	signoff extract signoff/nuxio.toml sg13g2_inv_1
+
+# Datasheets read the committed Liberty, so run them after make views.
+datasheets: $(EXTRACTED) build/extracted/sg13g2_inv_1.spice
+	$(PYTHON) -m nuxio.datasheet --workers $(JOBS) $(CELLS)
 
 rules:
 	$(PYTHON) rules/transcribe.py

@@ -95,7 +95,7 @@ def energy_figures(cells, corners, workers, extracted, folder):
 
 # PAGES
 
-def cell_page(name, libraries, energies, leak, run):
+def cell_page(name, libraries, energies, leak, devices, run):
     cell = cdl.read(name)
     typical = libraries["typ"].one("cell", name)
     width, height = size_of(name)
@@ -150,6 +150,9 @@ def cell_page(name, libraries, energies, leak, run):
         lines.append(f"| {corner_name} | {state} | {supply} | {picowatts:.3g} |")
     lines += ["", f"The leakage bench gives {leak[name]:.3g} nA from all supplies in the worst input state at the "
               f"{LEAKAGE_CORNER} corner."]
+    if not devices[name]:
+        lines[-1] += (f" The extracted netlist of {name} holds no device, only wiring capacitance, so its leakage "
+                      "is zero by construction and says only that the cell adds no path between its supplies.")
 
     lines += ["", "## Source", "",
               f"The figures were made by `make datasheets` on {run}, from the netlist that `signoff extract` writes."]
@@ -204,7 +207,9 @@ def main(argv=None):
         leak = {name: sum(currents.values()) for name, (_, currents) in
                 leakage.measure(args.cells, table[LEAKAGE_CORNER], netlist, Path(args.runs) / "leakage",
                                 workers=args.workers).items()}
-        pages = {Path(args.out) / "datasheets" / f"{name}.md": cell_page(name, libraries, energies, leak, run)
+        devices = {name: len(re.findall(r"(?im)^[xm]\S*\s", characterize.netlist_of(name, args.extracted)[0]))
+                   for name in args.cells}
+        pages = {Path(args.out) / "datasheets" / f"{name}.md": cell_page(name, libraries, energies, leak, devices, run)
                  for name in args.cells}
         pages[Path(args.out) / "energy.md"] = energy_page(args.cells, energies, libraries, run)
     except (DatasheetError, characterize.CharacterizeError, cdl.CdlError, liberty.LibertyError,
