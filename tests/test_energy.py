@@ -294,7 +294,8 @@ def test_command_bench_prints_every_figure(signoff_environment, capsys):
     assert f".include {signoff_environment['SIGNOFF_NETLIST']}" in deck
     assert f".include {signoff_environment['SIGNOFF_HEADER']}" in deck
     userinit = Path(signoff_environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    assert (Path(signoff_environment["SIGNOFF_DIR"]) / "dut" / ".spiceinit").read_text() == userinit.read_text()
+    copied = (Path(signoff_environment["SIGNOFF_DIR"]) / "dut" / ".spiceinit").read_text()
+    assert copied.startswith(userinit.read_text()) and copied.rstrip().endswith("set num_threads=1")
 
 
 def test_command_bench_without_the_driver_fails(signoff_environment, extracted, capsys):
