@@ -1,0 +1,5 @@
+library (garbled) {
+  cell (NXINV) {
+    area : 7.2576
+  }
+}

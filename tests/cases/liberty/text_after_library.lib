@@ -1,0 +1,7 @@
+library (garbled) {
+  cell (NXINV) {
+    area : 7.2576;
+  }
+}
+cell (NXBUF) {
+}

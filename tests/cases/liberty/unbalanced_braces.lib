@@ -1,0 +1,6 @@
+library (garbled) {
+  cell (NXINV) {
+    area : 7.2576;
+  }
+}
+}

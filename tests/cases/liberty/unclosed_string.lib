@@ -1,0 +1,7 @@
+library (garbled) {
+  cell (NXINV) {
+    pin (Y) {
+      function : "!A;
+    }
+  }
+}
