@@ -1,0 +1,370 @@
+import time
+from pathlib import Path
+
+import pytest
+
+from inverter_views import inverter_views
+from nuxio import cdl, characterize, liberty, spice, verilog
+from nuxio.characterize import Arc, CharacterizeError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "characterize"
+TYPICAL = spice.corners()["typ"]
+INVERTER_ARC = Arc("Y", "A", "negative_unate", [{}])
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return cdl.read("INV_X1")
+
+
+# SETTLE AND TRANSITION CHECKS
+
+def phase_values(phase, output_v, transition_ns=0.05):
+    tag = f"{phase}_0"
+    return {f"d{tag}": 0.1e-9, f"t{tag}": transition_ns * 1e-9, f"q{tag}": -2e-15, f"v{tag}": output_v,
+            f"e{tag}_vdd33": -1e-14}
+
+
+def test_phase_in_units(inverter):
+    edge, delay, transition, charge, energy = characterize.checked_phase(
+        inverter, TYPICAL, INVERTER_ARC, phase_values(1, 0.0), 1, 0)
+    assert edge == "fall"
+    assert (delay, transition, charge) == pytest.approx((0.1, 0.05, 0.002))
+    assert energy == {"VDD33": pytest.approx(1e-14 * 3.3 * 1e12)}
+
+
+# The output falls in phase 1 and rises in phase 2; the limit is 2 % of 3.3 V (66 mV) from the rail.
+@pytest.mark.parametrize("phase, share", [(1, 0.0199), (1, -0.0199), (2, 0.0199), (2, -0.0199)])
+def test_output_just_inside_the_settle_limit(inverter, phase, share):
+    rail = 0.0 if phase == 1 else TYPICAL.vdd33
+    output = rail + share * TYPICAL.vdd33 if phase == 1 else rail - share * TYPICAL.vdd33
+    characterize.checked_phase(inverter, TYPICAL, INVERTER_ARC, phase_values(phase, output), phase, 0)
+
+
+@pytest.mark.parametrize("phase, share", [(1, 0.0201), (1, -0.0201), (2, 0.0201), (2, -0.0201), (1, 1.0), (2, 1.0)])
+def test_output_just_past_the_settle_limit(inverter, phase, share):
+    rail = 0.0 if phase == 1 else TYPICAL.vdd33
+    output = rail + share * TYPICAL.vdd33 if phase == 1 else rail - share * TYPICAL.vdd33
+    with pytest.raises(CharacterizeError, match="not within 2%"):
+        characterize.checked_phase(inverter, TYPICAL, INVERTER_ARC, phase_values(phase, output), phase, 0)
+
+
+def test_settle_share_is_the_checked_limit():
+    assert characterize.SETTLE_SHARE == 0.02
+
+
+@pytest.mark.parametrize("transition_ns", [0.0, -1e-6, -0.05])
+def test_non_positive_transition_fails(inverter, transition_ns):
+    with pytest.raises(CharacterizeError, match="not positive"):
+        characterize.checked_phase(inverter, TYPICAL, INVERTER_ARC, phase_values(1, 0.0, transition_ns), 1, 0)
+
+
+def test_small_positive_transition_passes(inverter):
+    result = characterize.checked_phase(inverter, TYPICAL, INVERTER_ARC, phase_values(1, 0.0, 1e-6), 1, 0)
+    assert result[2] == pytest.approx(1e-6)
+
+
+# SLOWEST SIDE STATE
+
+@pytest.mark.parametrize("candidates", [[(0.20, "first"), (0.31, "second")], [(0.31, "second"), (0.20, "first")]])
+def test_slowest_in_both_orders(candidates):
+    assert characterize.slowest(candidates) == (0.31, "second")
+
+
+def test_slowest_counts_a_negative_delay_as_fastest():
+    assert characterize.slowest([(-0.05, "early"), (0.01, "late")])[1] == "late"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharacterizeError, match="no side state"):
+        characterize.slowest([])
+
+
+# BENDS
+
+def straight(low_value, high_value, middle_miss_ns):
+    """A two-point row whose midpoint lies middle_miss_ns off the straight line."""
+    table = {0.02: low_value, 0.08: high_value, 0.05: (low_value + high_value) / 2 + middle_miss_ns}
+    return [0.02, 0.08], [0.05], ["row"], lambda row, point: table[point]
+
+
+# At 0.2 ns the 2 % share (4 ps) binds; at 0.02 ns the 1 ps floor binds.
+@pytest.mark.parametrize("low, high, miss_ns, kept", [
+    (0.1, 0.3, 0.0039, False),
+    (0.1, 0.3, 0.0042, True),
+    (0.1, 0.3, -0.0039, False),
+    (0.1, 0.3, -0.0042, True),
+    (0.01, 0.03, 0.0009, False),
+    (0.01, 0.03, 0.0011, True),
+    (0.01, 0.03, -0.0009, False),
+    (0.01, 0.03, -0.0011, True),
+])
+def test_bend_limits(low, high, miss_ns, kept):
+    assert characterize.bends(*straight(low, high, miss_ns)) == ([0.05] if kept else [])
+
+
+def test_bend_tolerances_are_the_checked_limits():
+    assert (characterize.BEND_PCT, characterize.BEND_PS) == (2.0, 1.0)
+
+
+def test_bend_in_any_row_keeps_the_midpoint():
+    table = {("flat", 0.02): 0.1, ("flat", 0.08): 0.3, ("flat", 0.05): 0.2,
+             ("bent", 0.02): 0.1, ("bent", 0.08): 0.3, ("bent", 0.05): 0.25}
+    for rows in (["flat", "bent"], ["bent", "flat"]):
+        assert characterize.bends([0.02, 0.08], [0.05], rows, lambda row, point: table[(row, point)]) == [0.05]
+
+
+def grid_table(bent_slew=None, bent_load=None):
+    """A delay table over the base and middle points, straight but for one bent midpoint."""
+    slews = sorted(characterize.SLEWS_NS + characterize.midpoints(characterize.SLEWS_NS))
+    loads = sorted(characterize.LOADS_PF + characterize.midpoints(characterize.LOADS_PF))
+    table = {}
+    for slew in slews:
+        for load in loads:
+            bump = 0.05 if slew == bent_slew or load == bent_load else 0.0
+            table[(slew, load)] = 0.05 + 0.3 * slew + 8 * load + bump
+    return table
+
+
+def test_straight_tables_keep_the_base_axes():
+    axes = characterize.refined_axes(characterize.SLEWS_NS, characterize.LOADS_PF, [grid_table(), grid_table()])
+    assert axes == (characterize.SLEWS_NS, characterize.LOADS_PF)
+
+
+def test_refined_axes_merge_in_both_orders():
+    middle_slew = characterize.midpoints(characterize.SLEWS_NS)[3]
+    middle_load = characterize.midpoints(characterize.LOADS_PF)[1]
+    by_slew, by_load = grid_table(bent_slew=middle_slew), grid_table(bent_load=middle_load)
+    expected = (sorted(characterize.SLEWS_NS + [middle_slew]), sorted(characterize.LOADS_PF + [middle_load]))
+    for tables in ([by_slew, by_load], [by_load, by_slew], [by_slew, by_load, by_slew]):
+        assert characterize.refined_axes(characterize.SLEWS_NS, characterize.LOADS_PF, tables) == expected
+
+
+# COLLECTED RESULTS OF OAI21_X1
+
+def oai21_plan(tmp_path):
+    return characterize.plan_cell("OAI21_X1", TYPICAL, tmp_path, extracted=CASES / "extracted",
+                                  lef_dir=CASES / "lef", cdl_path=CASES / "cdl" / "OAI21_X1.cdl")
+
+
+def delay_ns(slew, load, weight, edge):
+    return 0.05 + 0.3 * slew + 20 * load + 0.01 * weight + (0.005 if edge == "rise" else 0.0)
+
+
+def transition_ns(slew, load, state_index):
+    return 0.04 + 0.1 * slew + 15 * load + 0.001 * state_index
+
+
+def synthetic_outputs(plan, weights, rise_caps, fall_caps):
+    """Measures as ngspice prints them, with a delay weight and input capacitances (pF) for each side state of A."""
+    outputs = []
+    for key in plan.keys:
+        if key[0] == "leakage":
+            outputs.append({f"l{copy}_vdd33": 10.0 + copy for copy in range(len(plan.states))})
+            continue
+        _, arc_index, state_index, slew = key
+        arc = plan.arcs[arc_index]
+        first_input = arc.pin == "A"
+        values = {}
+        for copy, load in enumerate(plan.loads):
+            for phase, edge in enumerate(characterize.output_edges(arc.sense), 1):
+                tag = f"{phase}_{copy}"
+                weight = weights[state_index] if first_input else 0
+                cap = (rise_caps if phase == 1 else fall_caps)[state_index] if first_input else 0.002
+                values[f"d{tag}"] = delay_ns(slew, load, weight, edge) * 1e-9
+                values[f"t{tag}"] = transition_ns(slew, load, state_index) * 1e-9
+                values[f"q{tag}"] = (-1 if phase == 1 else 1) * cap * TYPICAL.vdd33 * 1e-12
+                values[f"v{tag}"] = TYPICAL.vdd33 if edge == "rise" else 0.0
+                values[f"e{tag}_vdd33"] = -0.05 / TYPICAL.vdd33 * 1e-12
+        outputs.append(values)
+    return outputs
+
+
+def test_oai21_plan(tmp_path):
+    plan = oai21_plan(tmp_path)
+    assert plan.area == pytest.approx(2.88 * 5.04)
+    assert [(arc.pin, len(arc.states)) for arc in plan.arcs] == [("A", 3), ("B", 1), ("C", 1)]
+    assert len(plan.states) == 8
+    assert len(plan.jobs) == 1 + 5 * len(plan.slews) == 1 + 5 * 9
+    assert plan.keys[0] == ("leakage",)
+
+
+# The slowest state and the largest capacitances stand first in one case and last in the other.
+@pytest.mark.parametrize("weights, rise_caps, fall_caps", [
+    ([3, 2, 1], [0.005, 0.004, 0.003], [0.003, 0.004, 0.006]),
+    ([1, 2, 3], [0.003, 0.004, 0.005], [0.006, 0.004, 0.003]),
+], ids=["largest_first", "largest_last"])
+def test_collect_takes_the_slowest_state_and_largest_capacitance(tmp_path, weights, rise_caps, fall_caps):
+    plan = oai21_plan(tmp_path)
+    result = characterize.collect(plan, synthetic_outputs(plan, weights, rise_caps, fall_caps))
+    arc_result = result.arcs[0]
+    chosen = weights.index(max(weights))
+    for slew in plan.slews:
+        for load in plan.loads:
+            for edge in ("rise", "fall"):
+                assert arc_result.delay[edge][(slew, load)] == pytest.approx(delay_ns(slew, load, max(weights), edge))
+                assert arc_result.transition[edge][(slew, load)] == pytest.approx(transition_ns(slew, load, chosen))
+    assert result.capacitance["A"] == pytest.approx((max(rise_caps), max(fall_caps)))
+    assert result.capacitance["B"] == pytest.approx((0.002, 0.002))
+    assert arc_result.axes == (characterize.SLEWS_NS, characterize.LOADS_PF)
+
+
+def test_collect_internal_energy(tmp_path):
+    plan = oai21_plan(tmp_path)
+    result = characterize.collect(plan, synthetic_outputs(plan, [1, 2, 3], [0.004] * 3, [0.004] * 3))
+    slew, load = 0.25, 0.01
+    first, second, stop = plan.windows[(0, 2, slew)]
+
+    # Slowest side state of A is B = C = 1, so states 3 (A=0) and 7 (A=1) leak 13 nA and 17 nA
+    fall_leak_pj = (13.0 + 17.0) / 2 * TYPICAL.vdd33 * (second - first) * 1e-6
+    rise_leak_pj = (17.0 + 13.0) / 2 * TYPICAL.vdd33 * (stop - second) * 1e-6
+    energy = result.arcs[0].energy
+    assert energy[("VDD33", "fall")][(slew, load)] == pytest.approx(0.05 - fall_leak_pj)
+    assert energy[("VDD33", "rise")][(slew, load)] == pytest.approx(0.05 - rise_leak_pj - load * TYPICAL.vdd33 ** 2)
+
+
+def test_oai21_liberty_reads_back(tmp_path):
+    plan = oai21_plan(tmp_path)
+    result = characterize.collect(plan, synthetic_outputs(plan, [1, 2, 3], [0.004] * 3, [0.004] * 3))
+    library = liberty.parse(characterize.liberty_text([result], TYPICAL, "test"))
+    cell = library.one("cell", "OAI21_X1")
+    conditions = [group.attributes.get("when") for group in cell.all("leakage_power")]
+    assert conditions[0] == "!A & !B & !C" and conditions[-1] == "A & B & C" and len(conditions) == 8
+    assert cell.number("cell_leakage_power") == pytest.approx(sum(10.0 + copy for copy in range(8)) / 8 * 3.3)
+    assert cell.one("pin", "A").number("rise_capacitance") == pytest.approx(0.004)
+    timings = cell.one("pin", "Y").all("timing")
+    assert [timing.attributes["related_pin"] for timing in timings] == ["A", "B", "C"]
+    assert {timing.attributes["timing_sense"] for timing in timings} == {"negative_unate"}
+    assert liberty.lookup(timings[0].one("cell_rise"), 0.25, 0.01) == pytest.approx(delay_ns(0.25, 0.01, 3, "rise"))
+
+
+def test_collect_with_missing_results_fails(tmp_path):
+    plan = oai21_plan(tmp_path)
+    outputs = synthetic_outputs(plan, [1, 2, 3], [0.004] * 3, [0.004] * 3)
+    with pytest.raises(CharacterizeError, match="results for"):
+        characterize.collect(plan, outputs[:-1])
+
+
+def test_collect_with_an_unsettled_output_fails(tmp_path):
+    plan = oai21_plan(tmp_path)
+    outputs = synthetic_outputs(plan, [1, 2, 3], [0.004] * 3, [0.004] * 3)
+    outputs[5]["v2_4"] = TYPICAL.vdd33 * 0.9
+    with pytest.raises(CharacterizeError, match="not within"):
+        characterize.collect(plan, outputs)
+
+
+def test_collect_with_a_non_positive_capacitance_fails(tmp_path):
+    plan = oai21_plan(tmp_path)
+    outputs = synthetic_outputs(plan, [1, 2, 3], [-0.004] * 3, [0.004] * 3)
+    with pytest.raises(CharacterizeError, match="capacitance is not positive"):
+        characterize.collect(plan, outputs)
+
+
+# MISSING AND GARBLED INPUTS
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="no extracted netlist"):
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=tmp_path / "extracted", lef_dir=CASES / "lef")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="holds no .subckt INV_X1"):
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "no_subckt", lef_dir=CASES / "lef")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="are not the schematic's"):
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "ports_differ", lef_dir=CASES / "lef")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="no LEF"):
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "extracted", lef_dir=tmp_path)
+
+
+def test_lef_without_size_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="no SIZE line"):
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "extracted", lef_dir=CASES / "no_size")
+
+
+def test_function_that_is_not_unate_fails():
+    with pytest.raises(CharacterizeError, match="not unate in"):
+        characterize.arcs_of(cdl.read("XOR2_X1", CASES / "cdl" / "XOR2_X1.cdl"))
+
+
+def test_missing_measure_fails(inverter):
+    netlist, ports = characterize.netlist_of("INV_X1", CASES / "extracted")
+    deck, measures, _ = characterize.arc_deck(inverter, ports, netlist, TYPICAL, INVERTER_ARC, {}, 0.25, [0.004, 0.01])
+    assert len(measures) == 2 * 2 * 5
+    printed = "".join(f"{name} = 1.0e-10\n" for name in measures)
+    assert set(spice.parse_measures(printed, measures)) == set(measures)
+    without = printed.replace("v2_1 = 1.0e-10\n", "")
+    with pytest.raises(spice.SpiceError, match="no value for v2_1"):
+        spice.parse_measures(without, measures)
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    assert characterize.main(["--corner", "nocorner", "--out", str(tmp_path), "INV_X1"]) == 1
+    assert "corner nocorner" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+# INV_X1 AT THE TYPICAL CORNER
+
+@pytest.fixture(scope="module")
+def typical_inverter(tmp_path_factory):
+    views = inverter_views(tmp_path_factory)
+    folder = tmp_path_factory.mktemp("characterize")
+    start = time.monotonic()
+    results = characterize.characterize(["INV_X1"], TYPICAL, workers=3, folder=folder / "runs",
+                                        extracted=views["extracted"], lef_dir=views["lef"])
+    spent = time.monotonic() - start
+    path = folder / "nuxio_typ.lib"
+    path.write_text(characterize.liberty_text(results, TYPICAL, "tests/test_characterize.py"))
+    return results[0], path, spent
+
+
+def test_inverter_runs_in_time(typical_inverter):
+    assert typical_inverter[2] < 15
+
+
+def test_inverter_result(typical_inverter):
+    result = typical_inverter[0]
+    assert result.area == pytest.approx(7.2576)
+    rise, fall = result.capacitance["A"]
+    assert 0.002 < rise < 0.008 and 0.002 < fall < 0.008
+    assert [state for state, _ in result.leakage] == [{"A": 0}, {"A": 1}]
+    assert all(powers["VDD33"] > 0 for _, powers in result.leakage)
+
+
+def test_inverter_liberty_reads_back(typical_inverter):
+    _, path, _ = typical_inverter
+    cell = liberty.read(path).one("cell", "INV_X1")
+    timing = cell.one("pin", "Y").one("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        first, second, rows = liberty.table(timing.one(kind))
+        assert set(characterize.SLEWS_NS) <= set(first) and set(characterize.LOADS_PF) <= set(second)
+        for row in rows:
+            assert all(later > earlier for earlier, later in zip(row, row[1:])), f"{kind} falls with load"
+
+
+def test_inverter_matches_the_committed_typical_library(typical_inverter):
+    _, path, _ = typical_inverter
+    fresh = liberty.read(path).one("cell", "INV_X1").one("pin", "Y").one("timing")
+    committed = liberty.read(ROOT / "views" / "lib" / "nuxio_typ.lib").one("cell", "INV_X1").one("pin", "Y").one("timing")
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert liberty.lookup(fresh.one(kind), 0.25, 0.01) == pytest.approx(
+            liberty.lookup(committed.one(kind), 0.25, 0.01), rel=0.02)
+
+
+def test_inverter_verilog_model(typical_inverter, tmp_path):
+    _, path, _ = typical_inverter
+    timing = liberty.read(path).one("cell", "INV_X1").one("pin", "Y").one("timing")
+    rise = liberty.lookup(timing.one("cell_rise"), 0.25, 0.01)
+    fall = liberty.lookup(timing.one("cell_fall"), 0.25, 0.01)
+    (written,) = verilog.write(["INV_X1"], path, tmp_path)
+    text = written.read_text()
+    assert "module INV_X1 (A, Y);" in text and "assign Y = ~A;" in text
+    assert f"(A => Y) = ({rise:.3f}, {fall:.3f});" in text
