@@ -1,3 +1,4 @@
+import re
 import time
 from pathlib import Path
 
@@ -34,7 +35,7 @@ def test_phase_in_units(inverter):
     assert energy == {"VDD33": pytest.approx(1e-14 * 3.3 * 1e12)}
 
 
-# The output falls in phase 1 and rises in phase 2; the limit is 2 % of 3.3 V (66 mV) from the rail.
+# The output falls in phase 1 and rises in phase 2. The limit is 2 % of 3.3 V (66 mV) from the rail.
 @pytest.mark.parametrize("phase, share", [(1, 0.0199), (1, -0.0199), (2, 0.0199), (2, -0.0199)])
 def test_output_just_inside_the_settle_limit(inverter, phase, share):
     rail = 0.0 if phase == 1 else TYPICAL.vdd33
@@ -89,7 +90,7 @@ def straight(low_value, high_value, middle_miss_ns):
     return [0.02, 0.08], [0.05], ["row"], lambda row, point: table[point]
 
 
-# At 0.2 ns the 2 % share (4 ps) binds; at 0.02 ns the 1 ps floor binds.
+# At 0.2 ns the 2 % share (4 ps) binds, and at 0.02 ns the 1 ps floor binds.
 @pytest.mark.parametrize("low, high, miss_ns, kept", [
     (0.1, 0.3, 0.0039, False),
     (0.1, 0.3, 0.0042, True),
@@ -302,6 +303,26 @@ def test_missing_measure_fails(inverter):
     without = printed.replace("v2_1 = 1.0e-10\n", "")
     with pytest.raises(spice.SpiceError, match="no value for v2_1"):
         spice.parse_measures(without, measures)
+
+
+SIDE_SOURCE_IS_THE_RAMP = pytest.mark.xfail(
+    strict=True, reason="arc_deck names the side source of an input IN v0_in, which is also the name of the input ramp")
+
+
+@pytest.mark.parametrize("kind, pin", [
+    ("arc", "IN"),
+    pytest.param("arc", "EN", marks=SIDE_SOURCE_IS_THE_RAMP),
+    ("leakage", None),
+])
+def test_deck_element_names_are_unique(kind, pin):
+    cell = cdl.read("AND2_X1", CASES / "cdl" / "AND2_X1.cdl")
+    if kind == "arc":
+        arc = next(arc for arc in characterize.arcs_of(cell) if arc.pin == pin)
+        deck = characterize.arc_deck(cell, cell.ports, "", TYPICAL, arc, arc.states[0], 0.25, [0.004, 0.01])[0]
+    else:
+        deck = characterize.leakage_deck(cell, cell.ports, "", TYPICAL, [{"IN": 1, "EN": 0}, {"IN": 0, "EN": 1}])[0]
+    names = [line.split()[0].lower() for line in deck.splitlines() if re.match(r"[vxc]\d", line)]
+    assert len(names) == len(set(names)), sorted(name for name in names if names.count(name) > 1)
 
 
 def test_unknown_corner_fails(tmp_path, capsys):

@@ -16,7 +16,7 @@ def printed(text):
 
 # WORST STATE
 
-# VDD33 alone would pick A=0; the sum over both supplies picks A=1.
+# VDD33 alone would pick A=0, but the sum over both supplies picks A=1.
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_state_sums_the_supplies_in_both_orders(order):
     states = [({"A": 0}, {"VDD33": 5.0, "VDD12": 1.0}), ({"A": 1}, {"VDD33": 3.0, "VDD12": 4.0})][::order]
@@ -106,7 +106,7 @@ def test_command_with_an_unknown_corner_fails(tmp_path, capsys):
     assert "cell_na" not in capsys.readouterr().out
 
 
-@pytest.mark.xfail(strict=True, reason="main() parses --netlist but never reads it; netlist_of reads build/extracted")
+@pytest.mark.xfail(strict=True, reason="main() parses --netlist but never reads it, and netlist_of reads build/extracted")
 def test_command_reads_the_netlist_option(tmp_path, capsys):
     code = leakage.main(["INV_X1", "--corner", "fast", "--netlist", str(CASES / "shunted.spice"), "--out", str(tmp_path)])
     assert code == 0

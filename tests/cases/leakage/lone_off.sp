@@ -1,4 +1,4 @@
-* INV_X1 devices alone and off, at Vds = {vdd} V; the models and supply are filled in by tests/test_leakage.py
+* INV_X1 devices alone and off at Vds = {vdd} V, with models filled in by tests/test_leakage.py
 {models}
 
 * The devices keep the kit's pre_layout=1, where the extracted ones carry pre_layout=0.
