@@ -145,7 +145,7 @@ def test_refined_axes_merge_in_both_orders():
 # COLLECTED RESULTS OF OAI21_X1
 
 def oai21_plan(tmp_path):
-    return characterize.plan_cell("OAI21_X1", TYPICAL, tmp_path, extracted=CASES / "extracted",
+    return characterize.plan_cell("OAI21_X1", TYPICAL, tmp_path, extracted=CASES / "netlists",
                                   lef_dir=CASES / "lef", cdl_path=CASES / "cdl" / "OAI21_X1.cdl")
 
 
@@ -281,12 +281,12 @@ def test_netlist_with_other_ports_fails(tmp_path):
 
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(CharacterizeError, match="no LEF"):
-        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "extracted", lef_dir=tmp_path)
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "netlists", lef_dir=tmp_path)
 
 
 def test_lef_without_size_fails(tmp_path):
     with pytest.raises(CharacterizeError, match="no SIZE line"):
-        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "extracted", lef_dir=CASES / "no_size")
+        characterize.plan_cell("INV_X1", TYPICAL, tmp_path, extracted=CASES / "netlists", lef_dir=CASES / "no_size")
 
 
 def test_function_that_is_not_unate_fails():
@@ -295,7 +295,7 @@ def test_function_that_is_not_unate_fails():
 
 
 def test_missing_measure_fails(inverter):
-    netlist, ports = characterize.netlist_of("INV_X1", CASES / "extracted")
+    netlist, ports = characterize.netlist_of("INV_X1", CASES / "netlists")
     deck, measures, _ = characterize.arc_deck(inverter, ports, netlist, TYPICAL, INVERTER_ARC, {}, 0.25, [0.004, 0.01])
     assert len(measures) == 2 * 2 * 5
     printed = "".join(f"{name} = 1.0e-10\n" for name in measures)
