@@ -89,6 +89,9 @@ def read(name, path=None):
         if letter not in DIRECTIONS:
             raise CdlError(f"{name}: PININFO gives port {port} no direction I, O or B")
         directions[port] = DIRECTIONS[letter]
+    for port in ports:
+        if port in SUPPLIES + GROUNDS and directions[port] != "inout":
+            raise CdlError(f"{name}: PININFO gives the supply {port} direction {directions[port]}, not B")
     for key, entries in heads.items():
         for pin in entries:
             if pin not in ports:

@@ -156,10 +156,10 @@ def arc_deck(cell, ports, netlist, corner, arc, side, slew, loads):
             nodes[ground] = "0"
         lines.append(f"x{copy} {instance(cell.name, ports, nodes)} {cell.name}")
         for supply in cell.supplies:
-            lines.append(f"v{copy}_{supply.lower()} {nodes[supply]} 0 {volts(corner, supply):g}")
+            lines.append(f"vp{copy}_{supply.lower()} {nodes[supply]} 0 {volts(corner, supply):g}")
         for pin, level in side.items():
-            lines.append(f"v{copy}_{pin.lower()} {nodes[pin]} 0 {level * volts(corner, cell.domains[pin]):g}")
-        lines.append(f"v{copy}_in {nodes[arc.pin]} 0 pwl(0 0 {first:g}n 0 {first + ramp:g}n {vin:g} "
+            lines.append(f"vs{copy}_{pin.lower()} {nodes[pin]} 0 {level * volts(corner, cell.domains[pin]):g}")
+        lines.append(f"vr{copy} {nodes[arc.pin]} 0 pwl(0 0 {first:g}n 0 {first + ramp:g}n {vin:g} "
                      f"{second:g}n {vin:g} {second + ramp:g}n 0)")
         for output in cell.outputs:
             lines.append(f"c{copy}_{output.lower()} {nodes[output]} 0 {load:g}p")
@@ -171,15 +171,16 @@ def arc_deck(cell, ports, netlist, corner, arc, side, slew, loads):
             tag = f"{phase}_{copy}"
             measures += [f"d{tag}", f"t{tag}", f"q{tag}", f"v{tag}"]
             lines += [
-                f".meas tran d{tag} trig v({pin}) val={vin * DELAY_SHARE:g} {input_edge}=1 "
-                f"targ v({out}) val={vout * DELAY_SHARE:g} {edge}=1",
-                f".meas tran t{tag} trig v({out}) val={vout * low:g} {edge}=1 targ v({out}) val={vout * high:g} {edge}=1",
-                f".meas tran q{tag} integ i(v{copy}_in) from={start:g}n to={end:g}n",
+                f".meas tran d{tag} trig v({pin}) val={vin * DELAY_SHARE:g} td={start:g}n {input_edge}=1 "
+                f"targ v({out}) val={vout * DELAY_SHARE:g} td={start:g}n {edge}=1",
+                f".meas tran t{tag} trig v({out}) val={vout * low:g} td={start:g}n {edge}=1 "
+                f"targ v({out}) val={vout * high:g} td={start:g}n {edge}=1",
+                f".meas tran q{tag} integ i(vr{copy}) from={start:g}n to={end:g}n",
                 f".meas tran v{tag} find v({out}) at={end - 0.001:g}n",
             ]
             for supply in cell.supplies:
                 measures.append(f"e{tag}_{supply.lower()}")
-                lines.append(f".meas tran e{tag}_{supply.lower()} integ i(v{copy}_{supply.lower()}) "
+                lines.append(f".meas tran e{tag}_{supply.lower()} integ i(vp{copy}_{supply.lower()}) "
                              f"from={start:g}n to={end:g}n")
     lines += [f".tran {step:g}n {stop + 0.01:g}n 0 {step:g}n", ".end", ""]
     return "\n".join(lines), measures, (first, second, stop)

@@ -2,7 +2,8 @@ import itertools
 import re
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-BINARY = {"|": 1, "+": 1, "^": 2, "&": 3, "*": 3}
+# Liberty binds XOR tighter than AND, and AND tighter than OR
+BINARY = {"|": 1, "+": 1, "&": 2, "*": 2, "^": 3}
 VERILOG = {"|": "|", "+": "|", "^": "^", "&": "&", "*": "&"}
 
 

@@ -71,7 +71,12 @@ def main(argv=None):
         spiceinit = None
         if args.corner:
             corner, header = spice.corners()[args.corner], None
-            netlist = "\n".join(characterize.netlist_of(name)[0] for name in args.cells)
+            if args.netlist:
+                if not Path(args.netlist).is_file():
+                    raise characterize.CharacterizeError(f"no netlist at {args.netlist}")
+                netlist = Path(args.netlist).read_text()
+            else:
+                netlist = "\n".join(characterize.netlist_of(name)[0] for name in args.cells)
             folder = Path(args.out) / args.corner
         else:
             corner = corner_from_environment()

@@ -65,10 +65,15 @@ def parse(text):
         position += 1
         return word
 
+    def current():
+        if position >= len(words):
+            raise LibertyError("Liberty ends inside a group")
+        return words[position]
+
     def arguments():
         take("(")
         found = []
-        while words[position] != ")":
+        while current() != ")":
             word = take()
             if word != ",":
                 found.append(word)
@@ -78,14 +83,14 @@ def parse(text):
     def group(kind, args):
         node = Group(kind, args)
         take("{")
-        while words[position] != "}":
+        while current() != "}":
             name = take()
-            if words[position] == ":":
+            if current() == ":":
                 take(":")
                 value = take()
                 take(";")
                 node.attributes[name] = value
-            elif words[position] == "(":
+            elif current() == "(":
                 args_found = arguments()
                 if position < len(words) and words[position] == "{":
                     node.groups.append(group(name, args_found))
@@ -94,7 +99,7 @@ def parse(text):
                         take(";")
                     node.complex.setdefault(name, []).append(args_found)
             else:
-                raise LibertyError(f"cannot read '{name} {words[position]}'")
+                raise LibertyError(f"cannot read '{name} {current()}'")
         take("}")
         return node
 

@@ -305,13 +305,9 @@ def test_missing_measure_fails(inverter):
         spice.parse_measures(without, measures)
 
 
-SIDE_SOURCE_IS_THE_RAMP = pytest.mark.xfail(
-    strict=True, reason="arc_deck names the side source of an input IN v0_in, which is also the name of the input ramp")
-
-
 @pytest.mark.parametrize("kind, pin", [
     ("arc", "IN"),
-    pytest.param("arc", "EN", marks=SIDE_SOURCE_IS_THE_RAMP),
+    ("arc", "EN"),
     ("leakage", None),
 ])
 def test_deck_element_names_are_unique(kind, pin):

@@ -50,7 +50,6 @@ def test_missing_value_fails():
 
 
 # The Liberty reference manual and Yosys apply XOR before AND, so A & B ^ C is A & (B ^ C).
-@pytest.mark.xfail(strict=True, reason="function.BINARY ranks & above ^, so A & B ^ C parses as (A & B) ^ C")
 def test_xor_binds_tighter_than_and():
     tree = function.parse("A & B ^ C")
     assert function.evaluate(tree, {"A": 0, "B": 0, "C": 1}) == 0

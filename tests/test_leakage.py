@@ -60,7 +60,10 @@ def test_netlist_with_other_ports_fails(tmp_path):
 def signoff_environment(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(spice.model_lines(FAST) + "\n")
-    values = {"SIGNOFF_CORNER": "fast", "SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "3.6", "SIGNOFF_VDD12": "1.32",
+    userinit = tmp_path / "userinit"
+    userinit.mkdir()
+    (userinit / ".spiceinit").write_text((spice.pdk_root() / spice.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    values = {"SPICE_USERINIT_DIR": str(userinit), "SIGNOFF_CORNER": "fast", "SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "3.6", "SIGNOFF_VDD12": "1.32",
               "SIGNOFF_TEMP": "125", "SIGNOFF_HEADER": str(header),
               "SIGNOFF_NETLIST": str(CASES / "library.spice"), "SIGNOFF_DIR": str(tmp_path / "run")}
     for name, value in values.items():
@@ -79,7 +82,7 @@ def test_command_under_signoff(signoff_environment, capsys):
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_VDD12", "SIGNOFF_TEMP",
-                                  "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+                                  "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SPICE_USERINIT_DIR"])
 def test_command_without_a_signoff_variable_fails(signoff_environment, monkeypatch, capsys, name):
     monkeypatch.delenv(name)
     assert leakage.main(["INV_X1"]) == 1
@@ -106,7 +109,6 @@ def test_command_with_an_unknown_corner_fails(tmp_path, capsys):
     assert "cell_na" not in capsys.readouterr().out
 
 
-@pytest.mark.xfail(strict=True, reason="main() parses --netlist but never reads it, and netlist_of reads build/extracted")
 def test_command_reads_the_netlist_option(tmp_path, capsys):
     code = leakage.main(["INV_X1", "--corner", "fast", "--netlist", str(CASES / "shunted.spice"), "--out", str(tmp_path)])
     assert code == 0

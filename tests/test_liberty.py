@@ -122,20 +122,15 @@ def test_missing_library_fails(tmp_path):
         liberty.read(tmp_path / "nuxio_typ.lib")
 
 
-INDEXES_PAST_THE_END = pytest.mark.xfail(
-    strict=True, raises=IndexError,
-    reason="parse() reads words[position] past the end in group() and arguments(), so IndexError, not LibertyError")
-
-
 @pytest.mark.parametrize("marker", [
     "area :",
     '"0.30, 0.40',
     'function : "!A',
-    pytest.param("library (small) {", marks=INDEXES_PAST_THE_END),
-    pytest.param("area : 7.2576;", marks=INDEXES_PAST_THE_END),
-    pytest.param("cell_fall (delay_template)", marks=INDEXES_PAST_THE_END),
-    pytest.param("index_1 (", marks=INDEXES_PAST_THE_END),
-    pytest.param('"0.80, 0.95, 1.50" \\', marks=INDEXES_PAST_THE_END),
+    "library (small) {",
+    "area : 7.2576;",
+    "cell_fall (delay_template)",
+    "index_1 (",
+    '"0.80, 0.95, 1.50" \\',
 ])
 def test_truncated_library_fails(marker):
     text = SMALL.read_text()
@@ -144,7 +139,6 @@ def test_truncated_library_fails(marker):
         liberty.parse(text[:text.index(marker) + len(marker)])
 
 
-@pytest.mark.xfail(strict=True, raises=IndexError, reason="parse() indexes past the end of a file that lacks its last brace")
 def test_library_without_last_brace_fails():
     with pytest.raises(liberty.LibertyError):
         liberty.parse(SMALL.read_text().rstrip()[:-1])
