@@ -9,4 +9,4 @@ Each cell is driven by the driver of its input's domain (INV_X1 on VDD33 for a 3
 | INV_X1 | typ | 10 | 0.105 / 0.062 | 67.5 | none | 35.0 | 9.0 | 390.9 / 9.4 |
 | INV_X1 | slow | 10 | 0.163 / 0.095 | 56.1 | none | 27.6 | 7.4 | 359.7 / 7.5 |
 
-The figures were made by `make datasheets` on commit aa0ea8f with uncommitted changes.
+The figures were made by `make datasheets` on commit 0f23aa3.
