@@ -2,29 +2,17 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from nuxio import spice
+from nuxio import cdl, function, spice
 
 ROOT = spice.ROOT
 CELLS = ROOT / "cells"
 EXTRACTED = ROOT / "build" / "extracted"
 LEVELUP_NETLIST = Path("ihp-sg13g2", "libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
-DOMAINS = ("VDD33", "VDD12")
-GROUND = "VSS"
-DIRECTIONS = {"I": "input", "O": "output", "B": "supply"}
 LOADS_FF = {"X1": 10, "X2": 10, "X4": 40}
-
-# Levels of the inputs that stay still, chosen so that A reaches the output
-SIDE_INPUTS = {
-    "NAND2_X1": {"B": 1},
-    "LSUPEN_X1": {"EN_N": 0},
-    "ISOLO_X1": {"ISO": 0},
-    "ISOHI_X1": {"ISO_N": 1},
-    "LSDN_X1": {"SEL33": 1},
-}
 
 # TIMING OF ONE RUN
 EDGE_NS = 0.1        # driver input ramp, 0 to 100%
@@ -49,6 +37,7 @@ class Pins:
     inputs: dict         # port -> domain
     output: str
     output_domain: str
+    side: dict = field(default_factory=dict)  # held level of each input other than the switching one
 
     @property
     def switching(self):
@@ -60,12 +49,11 @@ class Pins:
 
     def side_levels(self):
         """Logic level of every input other than the switching one."""
-        held = {pin: domain for pin, domain in self.inputs.items() if pin != self.switching}
-        listed = SIDE_INPUTS.get(self.cell, {})
-        unknown = [pin for pin in held if pin not in listed]
+        held = [pin for pin in self.inputs if pin != self.switching]
+        unknown = [pin for pin in held if pin not in self.side]
         if unknown:
             raise EnergyError(f"{self.cell}: no held level for input {', '.join(unknown)} in the energy bench")
-        return {pin: listed[pin] for pin in held}
+        return {pin: self.side[pin] for pin in held}
 
 
 KIT_INV = Pins("sg13g2_inv_1", ["Y", "A", "VDD", "VSS"], {"VDD": "VDD12"}, ["VSS"],
@@ -77,97 +65,34 @@ KIT_LEVELUP = Pins("sg13g2_LevelUp", ["vdd", "iovdd", "vss", "i", "o"],
 # SCHEMATIC PINS
 
 def read_pins(path, cell):
-    """Ports, directions and domains of CELL from its CDL (.SUBCKT, *.PININFO, *.PINDOMAIN)."""
-    path = Path(path)
-    if not path.is_file():
-        raise EnergyError(f"{cell}: no schematic at {path}")
-
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
-    ports, pininfo, pindomain = None, None, None
-    inside = False
+    """Ports, domains and held side levels of CELL from its CDL."""
+    try:
+        found = cdl.read(cell, path)
+    except cdl.CdlError as error:
+        raise EnergyError(str(error))
     problems = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].upper()
-        if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
-            if ports is not None:
-                problems.append(f"line {number}: .SUBCKT {cell} a second time")
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif head == ".ENDS":
-            inside = False
-        elif head in ("*.PININFO", "*.PINDOMAIN") and inside:
-            if head == "*.PININFO":
-                pininfo = entries = pininfo or {}
-                allowed = DIRECTIONS
-            else:
-                pindomain = entries = pindomain or {}
-                allowed = DOMAINS
-            for entry in words[1:]:
-                name, colon, value = entry.partition(":")
-                if head == "*.PININFO":
-                    value = value.upper()
-                if not colon or not name or value not in allowed:
-                    problems.append(f"line {number}: {head[2:]} entry {entry!r} is garbled")
-                elif name in entries:
-                    problems.append(f"line {number}: {head[2:]} names {name} twice")
-                else:
-                    entries[name] = value
-
-    if ports is None:
-        raise EnergyError(f"{cell}: {path} has no .SUBCKT {cell} line")
-    if pininfo is None:
-        problems.append(f"no *.PININFO line for {cell}")
-    if pindomain is None:
-        problems.append(f"no *.PINDOMAIN line for {cell}")
-    if problems:
-        raise EnergyError(f"{cell}: {path}: " + "; ".join(problems))
-
-    for name in list(pininfo) + list(pindomain):
-        if name not in ports:
-            problems.append(f"{name} is not a port of {cell}")
-    supplies, grounds, inputs, outputs = {}, [], {}, []
-    for port in ports:
-        kind = DIRECTIONS.get(pininfo.get(port))
-        if kind is None:
-            problems.append(f"PININFO gives no direction for {port}")
-        elif kind == "supply":
-            if port in DOMAINS:
-                supplies[port] = port
-            elif port == GROUND:
-                grounds.append(port)
-            else:
-                problems.append(f"bidirectional pin {port} is neither a supply nor {GROUND}")
-            if port in pindomain:
-                problems.append(f"PINDOMAIN gives a domain to the supply pin {port}")
-        else:
-            domain = pindomain.get(port)
-            if domain is None:
-                problems.append(f"PINDOMAIN gives no domain for {port}")
-            elif domain not in ports:
-                problems.append(f"{port} is in domain {domain}, which is not a port of {cell}")
-            if kind == "input":
-                inputs[port] = domain
-            else:
-                outputs.append(port)
-    if not inputs:
+    if not found.inputs:
         problems.append("no input pin")
-    if len(outputs) != 1:
-        problems.append(f"{len(outputs)} output pins where the bench takes one")
-    if not grounds:
-        problems.append(f"no {GROUND} pin")
+    if len(found.outputs) != 1:
+        problems.append(f"{len(found.outputs)} output pins where the bench takes one")
+    if not found.grounds:
+        problems.append("no VSS pin")
     if problems:
         raise EnergyError(f"{cell}: {path}: " + "; ".join(problems))
-    output = outputs[0]
-    return Pins(cell, ports, supplies, grounds, inputs, output, pindomain[output])
+    output = found.outputs[0]
+    pins = Pins(cell, found.ports, {port: port for port in found.supplies}, found.grounds,
+                {pin: found.domains[pin] for pin in found.inputs}, output, found.domains[output])
+
+    # The first side state that passes the switching input to the output
+    try:
+        arcs = function.arcs(found.functions[output], found.inputs)
+    except function.FunctionError as error:
+        raise EnergyError(f"{cell}: {error}")
+    for pin, _, states in arcs:
+        if pin == pins.switching:
+            pins.side = states[0]
+            return pins
+    raise EnergyError(f"{cell}: input {pins.switching} never reaches {output}")
 
 
 def cell_pins(cell):

@@ -48,17 +48,18 @@ def test_pins_of_a_two_supply_cell():
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("NXINV_NO_PINDOMAIN", "no \\*.PINDOMAIN line"),
-    ("NXINV_GARBLED_ENTRY", "entry 'A=VDD33' is garbled"),
-    ("NXINV_UNKNOWN_DOMAIN", "entry 'A:VDD5' is garbled"),
-    ("NXINV_MISSING_ENTRY", "PINDOMAIN gives no domain for Y"),
-    ("NXINV_TWICE", "PINDOMAIN names A twice"),
-    ("NXINV_FOREIGN_DOMAIN", "domain VDD12, which is not a port"),
-    ("NXINV_NOT_A_PORT", "B is not a port"),
+    ("NXINV_NO_PINDOMAIN", "PINDOMAIN gives signal A no domain"),
+    ("NXINV_GARBLED_ENTRY", "entry 'A=VDD33' is not NAME:VALUE"),
+    ("NXINV_UNKNOWN_DOMAIN", "the domain VDD5 of A is not a supply port"),
+    ("NXINV_MISSING_ENTRY", "PINDOMAIN gives signal Y no domain"),
+    ("NXINV_TWICE", "A is given twice"),
+    ("NXINV_FOREIGN_DOMAIN", "the domain VDD12 of A is not a supply port"),
+    ("NXINV_NOT_A_PORT", "PINDOMAIN names B, which is not a port"),
     ("NXINV_NO_PININFO", "no \\*.PININFO line"),
-    ("NXINV_NO_DIRECTION", "PININFO gives no direction for Y"),
+    ("NXINV_NO_DIRECTION", "PININFO gives port Y no direction"),
     ("NXINV_TWO_OUTPUTS", "2 output pins"),
     ("NXMISSING", "no .SUBCKT NXMISSING"),
+    ("NXIGNORES_A", "input A never reaches Y"),
 ])
 def test_bad_schematic_fails(cell, message):
     with pytest.raises(energy.EnergyError, match=message):
@@ -70,9 +71,9 @@ def test_missing_schematic_fails(tmp_path):
         energy.read_pins(tmp_path / "NXINV.cdl", "NXINV")
 
 
-def test_unlisted_side_input_fails():
-    with pytest.raises(energy.EnergyError, match="no held level for input B"):
-        energy.read_pins(PINS, "NXNAND2").side_levels()
+@pytest.mark.parametrize("cell, side", [("NXNAND2", {"B": 1}), ("NXISOHI", {"ISO_N": 1}), ("NXINV", {})])
+def test_side_levels_pass_the_input(cell, side):
+    assert energy.read_pins(PINS, cell).side_levels() == side
 
 
 @pytest.mark.parametrize("cell, load", [("INV_X1", 10), ("BUF_X2", 10), ("INV_X4", 40)])
