@@ -43,8 +43,8 @@ def path_of(name, folder=None):
     return Path(folder or ROOT / "cells" / name) / f"{name}.cdl"
 
 
-def read(name, path=None):
-    """Ports and the header lines (PININFO, PINDOMAIN, PINMAX, FUNCTION) of one cell's CDL."""
+def header(name, path=None):
+    """Ports and header entries (PININFO, PINDOMAIN, PINMAX, FUNCTION) of one subcircuit of a CDL file."""
     path = Path(path) if path else path_of(name)
     if not path.is_file():
         raise CdlError(f"{name}: no schematic at {path}")
@@ -80,6 +80,12 @@ def read(name, path=None):
                 entries[key.strip()] = value.strip()
     if ports is None:
         raise CdlError(f"{name}: {path} has no .SUBCKT {name} line")
+    return path, ports, heads
+
+
+def read(name, path=None):
+    """The cell's ports with their directions, domains, highest voltages and functions."""
+    path, ports, heads = header(name, path)
     if "PININFO" not in heads:
         raise CdlError(f"{name}: {path} has no *.PININFO line")
 

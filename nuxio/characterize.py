@@ -135,6 +135,19 @@ def output_edges(sense):
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
+def copy_lines(cell, ports, corner, copy, held):
+    """One copy of the cell with its own supply sources and held inputs; also its nodes."""
+    nodes = {port: f"{port.lower()}_{copy}" for port in cell.ports}
+    for ground in cell.grounds:
+        nodes[ground] = "0"
+    lines = [f"x{copy} {instance(cell.name, ports, nodes)} {cell.name}"]
+    for supply in cell.supplies:
+        lines.append(f"vp{copy}_{supply.lower()} {nodes[supply]} 0 {volts(corner, supply):g}")
+    for pin, level in held.items():
+        lines.append(f"vs{copy}_{pin.lower()} {nodes[pin]} 0 {level * volts(corner, cell.domains[pin]):g}")
+    return lines, nodes
+
+
 def arc_deck(cell, ports, netlist, corner, arc, side, slew, loads):
     """One input ramp up and back down, on one copy of the cell per load."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
@@ -151,14 +164,8 @@ def arc_deck(cell, ports, netlist, corner, arc, side, slew, loads):
              spice.model_lines(corner), netlist]
     measures = []
     for copy, load in enumerate(loads):
-        nodes = {port: f"{port.lower()}_{copy}" for port in cell.ports}
-        for ground in cell.grounds:
-            nodes[ground] = "0"
-        lines.append(f"x{copy} {instance(cell.name, ports, nodes)} {cell.name}")
-        for supply in cell.supplies:
-            lines.append(f"vp{copy}_{supply.lower()} {nodes[supply]} 0 {volts(corner, supply):g}")
-        for pin, level in side.items():
-            lines.append(f"vs{copy}_{pin.lower()} {nodes[pin]} 0 {level * volts(corner, cell.domains[pin]):g}")
+        copied, nodes = copy_lines(cell, ports, corner, copy, side)
+        lines += copied
         lines.append(f"vr{copy} {nodes[arc.pin]} 0 pwl(0 0 {first:g}n 0 {first + ramp:g}n {vin:g} "
                      f"{second:g}n {vin:g} {second + ramp:g}n 0)")
         for output in cell.outputs:
@@ -190,21 +197,14 @@ def leakage_deck(cell, ports, netlist, corner, states, header=None):
     lines = [f"* {cell.name} leakage, corner {corner.name}", header or spice.model_lines(corner), netlist]
     prints = []
     for copy, state in enumerate(states):
-        nodes = {port: f"{port.lower()}_{copy}" for port in cell.ports}
-        for ground in cell.grounds:
-            nodes[ground] = "0"
-        lines.append(f"x{copy} {instance(cell.name, ports, nodes)} {cell.name}")
-        for supply in cell.supplies:
-            lines.append(f"v{copy}_{supply.lower()} {nodes[supply]} 0 {volts(corner, supply):g}")
-        for pin, level in state.items():
-            lines.append(f"v{copy}_{pin.lower()} {nodes[pin]} 0 {level * volts(corner, cell.domains[pin]):g}")
+        lines += copy_lines(cell, ports, corner, copy, state)[0]
     lines.append(".control")
     lines.append("op")
     for copy, _ in enumerate(states):
         for supply in cell.supplies:
             name = f"l{copy}_{supply.lower()}"
             prints.append(name)
-            lines.append(f"let {name} = -i(v{copy}_{supply.lower()}) * 1e9")
+            lines.append(f"let {name} = -i(vp{copy}_{supply.lower()}) * 1e9")
             lines.append(f"print {name}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), prints

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from nuxio import cdl
 from nuxio.layers import LAYERS
 from nuxio.rules import table
 
@@ -55,47 +56,24 @@ def read_cdl(path, cell):
     path = Path(path)
     if not path.is_file():
         raise LefError(cell, [f"schematic {shown(path)} does not exist"])
+    try:
+        _, ports, heads = cdl.header(cell, path)
+    except cdl.CdlError as error:
+        raise LefError(cell, [str(error).removeprefix(f"{cell}: ")])
 
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
-    ports = None
-    pininfo = None
-    inside = False
     problems = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].upper()
-        if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
-            if ports is not None:
-                problems.append(f"{shown(path)} defines .SUBCKT {cell} twice")
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif head == ".ENDS":
-            inside = False
-        elif head == "*.PININFO" and inside:
-            pininfo = pininfo or {}
-            for entry in words[1:]:
-                name, colon, letter = entry.rpartition(":")
-                if not colon or letter.upper() not in DIRECTIONS:
-                    problems.append(f"{shown(path)} line {number}: PININFO entry {entry!r} is not NAME:I, NAME:O or NAME:B")
-                    continue
-                pininfo[name] = DIRECTIONS[letter.upper()]
-
-    if ports is None:
-        raise LefError(cell, [f"{shown(path)} has no .SUBCKT {cell} line"])
     if not ports:
         problems.append(f".SUBCKT {cell} in {shown(path)} has no ports")
-    if pininfo is None:
+    if "PININFO" not in heads:
         raise LefError(cell, problems + [f"{shown(path)} has no *.PININFO line for {cell}"])
+    pininfo = {}
+    for name, letter in heads["PININFO"].items():
+        if letter.upper() not in DIRECTIONS:
+            problems.append(f"{shown(path)}: PININFO entry '{name}:{letter}' is not NAME:I, NAME:O or NAME:B")
+        else:
+            pininfo[name] = DIRECTIONS[letter.upper()]
     for port in ports:
-        if port not in pininfo:
+        if port not in heads["PININFO"]:
             problems.append(f"PININFO in {shown(path)} gives no direction for port {port}")
     for name in pininfo:
         if name not in ports:

@@ -1,5 +1,3 @@
-"""ngspice runs over the corners of signoff/nuxio.limits.toml."""
-
 import os
 import re
 import shutil
