@@ -78,7 +78,7 @@ Run the tests (rule table, rule cases against the kit's deck, drawing primitives
 
 ## Energy bench
 
-nuxio/energy.py measures the energy per transition that a cell draws from each of its supplies, and places the kit's sg13g2_inv_1 and sg13g2_LevelUp beside it at the same load. Each cell under test has its own source on every supply pin. Its input is driven by sg13g2_inv_1 on VDD12 or by INV_X1 on VDD33, after the input's domain in the CDL, and the driver's input is an ideal ramp of 100 ps. The load is 10 fF (40 fF on an X4 cell). One transient per cell holds a rising and a falling output, and each supply's power is integrated over a window of 5 ns around each edge.
+nuxio/energy.py measures the energy per transition that a cell draws from each of its supplies, and places the kit's sg13g2_inv_1 and sg13g2_LevelUp beside it at the same load. Each cell under test has its own source on every supply pin. Its input is driven by sg13g2_inv_1 on VDD12 or by INV_X1 on VDD33, after the input's domain in the CDL, and the driver's input is an ideal ramp of 100 ps. The load is 10 fF (40 fF on an X4 cell). Any other input is held at the first levels that pass the switching input to the output, read from the cell's function in its CDL. One transient per cell holds a rising and a falling output, and each supply's power is integrated over a window of 5 ns around each edge.
 
 `signoff run` calls it as a command bench, one entry per cell, with the cells in the entry's `cell` list extracted into one netlist. Outside signoff it runs on build/extracted (after `signoff extract signoff/nuxio.toml CELL INV_X1 sg13g2_inv_1`):
 
