@@ -1,5 +1,3 @@
-"""LEF abstracts of the row cells, written from the cell GDS and CDL."""
-
 import argparse
 import sys
 from pathlib import Path
