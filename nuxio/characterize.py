@@ -15,8 +15,7 @@ LEF = ROOT / "build" / "lef"
 # GRID
 SLEWS_NS = [0.02, 0.08, 0.25, 0.6, 1.5]
 LOADS_PF = [0.001, 0.004, 0.01, 0.025, 0.06]
-PLAN_LOAD_PF = 0.01
-DRIVE_SCALE = {"X4": 4}
+PLAN_LOADS_PF = {"X1": 0.01, "X2": 0.01, "X4": 0.04}  # the specification's load by drive
 
 # THRESHOLDS
 DELAY_SHARE = 0.5
@@ -68,13 +67,14 @@ class CellResult:
 
 # CELL DATA
 
-def loads_of(name):
-    drive = name.rsplit("_", 1)[-1]
-    return [round(load * DRIVE_SCALE.get(drive, 1), 6) for load in LOADS_PF]
-
-
 def plan_load(name):
-    return round(PLAN_LOAD_PF * DRIVE_SCALE.get(name.rsplit("_", 1)[-1], 1), 6)
+    """The specification's load of the cell's drive, and the X1 load for a cell with no drive in its name."""
+    return PLAN_LOADS_PF.get(name.rsplit("_", 1)[-1], PLAN_LOADS_PF["X1"])
+
+
+def loads_of(name):
+    scale = plan_load(name) / PLAN_LOADS_PF["X1"]
+    return [round(load * scale, 6) for load in LOADS_PF]
 
 
 def midpoints(values):

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nuxio import cdl, characterize, energy, leakage, liberty, spice
+from nuxio import cdl, characterize, energy, function, leakage, liberty, spice
 
 ROOT = spice.ROOT
 LIBRARIES = ROOT / "views" / "lib"
@@ -13,7 +13,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "views" / "lef"
 CORNERS = ("typ", "slow")
 LEAKAGE_CORNER = "fast"
-KIT_INVERTER = "sg13g2_inv_1"
+KIT_INVERTER = energy.KIT_INV.cell
 
 
 class DatasheetError(Exception):
@@ -84,8 +84,7 @@ def energy_figures(cells, corners, workers, extracted, folder):
         cell = cdl.read(name)
         if not cell.outputs:
             continue
-        driver = energy.driver_pins(cell.domains[cell.inputs[0]]).cell
-        netlists = [Path(extracted) / f"{one}.spice" for one in dict.fromkeys([name, driver, KIT_INVERTER])]
+        netlists = energy.extracted_netlists(name, extracted)
         for corner in corners:
             jobs.append(((name, corner.name), (name, corner, netlists, Path(folder) / name / corner.name)))
     with ThreadPoolExecutor(max_workers=max(1, workers // 3)) as pool:
@@ -106,7 +105,7 @@ def cell_page(name, libraries, energies, leak, devices, run):
              "", f"{name}: {summary(cell)}."]
     if cell.functions:
         lines += ["", "| output | function |", "|---|---|"]
-        lines += [f"| {output} | {output} = {characterize.function.liberty(tree)} |"
+        lines += [f"| {output} | {output} = {function.liberty(tree)} |"
                   for output, tree in cell.functions.items()]
 
     lines += ["", "## Pins", "", "| pin | direction | domain | highest voltage (V) | capacitance, typ (fF) |",
@@ -130,7 +129,7 @@ def cell_page(name, libraries, energies, leak, devices, run):
         for arc, corner_name, values in timing_rows(name, libraries, slew, load):
             lines.append(f"| {arc} | {corner_name} | " + " | ".join(fixed(value) for value in values) + " |")
 
-        driver = energy.driver_pins(cell.domains[cell.inputs[0]]).cell
+        driver = energy.driver_of(name).cell
         lines += ["", "## Energy", "",
                   f"Energy per transition drawn from each supply pin, with the input driven by {driver} on its own "
                   f"supply and {load * 1000:g} fF on the output. The kit's {KIT_INVERTER} runs in the same bench on "
@@ -203,12 +202,11 @@ def main(argv=None):
         libraries = {name: liberty.read(LIBRARIES / f"nuxio_{name}.lib") for name in CORNERS}
         energies = energy_figures(args.cells, [table[name] for name in CORNERS], args.workers,
                                   args.extracted, args.runs)
-        netlist = "\n".join(characterize.netlist_of(name, args.extracted)[0] for name in args.cells)
+        netlists = {name: characterize.netlist_of(name, args.extracted)[0] for name in args.cells}
         leak = {name: sum(currents.values()) for name, (_, currents) in
-                leakage.measure(args.cells, table[LEAKAGE_CORNER], netlist, Path(args.runs) / "leakage",
-                                workers=args.workers).items()}
-        devices = {name: len(re.findall(r"(?im)^[xm]\S*\s", characterize.netlist_of(name, args.extracted)[0]))
-                   for name in args.cells}
+                leakage.measure(args.cells, table[LEAKAGE_CORNER], "\n".join(netlists.values()),
+                                Path(args.runs) / "leakage", workers=args.workers).items()}
+        devices = {name: len(re.findall(r"(?im)^[xm]\S*\s", text)) for name, text in netlists.items()}
         pages = {Path(args.out) / "datasheets" / f"{name}.md": cell_page(name, libraries, energies, leak, devices, run)
                  for name in args.cells}
         pages[Path(args.out) / "energy.md"] = energy_page(args.cells, energies, libraries, run)

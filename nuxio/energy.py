@@ -5,14 +5,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nuxio import cdl, function, spice
+from nuxio import cdl, characterize, function, spice
 
 ROOT = spice.ROOT
 CELLS = ROOT / "cells"
 EXTRACTED = ROOT / "build" / "extracted"
 LEVELUP_NETLIST = Path("ihp-sg13g2", "libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
-LOADS_FF = {"X1": 10, "X2": 10, "X4": 40}
 
 # TIMING OF ONE RUN
 EDGE_NS = 0.1        # driver input ramp, 0 to 100%
@@ -106,11 +105,23 @@ def driver_pins(domain):
     return KIT_INV if domain == "VDD12" else read_pins(CELLS / "INV_X1" / "INV_X1.cdl", "INV_X1")
 
 
+def driver_of(cell):
+    """The driver of CELL's switching input, by that input's domain."""
+    dut = cell_pins(cell)
+    return driver_pins(dut.inputs[dut.switching])
+
+
+def extracted_netlists(cell, folder):
+    """The extracted netlists that a bench of CELL reads outside signoff: the cell, its driver and the kit inverter."""
+    names = [cell, driver_of(cell).cell, KIT_INV.cell]
+    return [Path(folder) / f"{name}.spice" for name in dict.fromkeys(names)]
+
+
 def load_of(cell):
     drive = cell.rpartition("_")[2]
-    if drive not in LOADS_FF:
+    if drive not in characterize.PLAN_LOADS_PF:
         raise EnergyError(f"{cell}: no load for drive {drive!r}; give load_ff")
-    return LOADS_FF[drive]
+    return round(characterize.PLAN_LOADS_PF[drive] * 1000, 6)
 
 
 # NETLISTS
@@ -328,9 +339,7 @@ def main(argv=None):
             if args.corner not in table:
                 raise EnergyError(f"no corner {args.corner} in {spice.LIMITS}")
             corner = table[args.corner]
-            dut = cell_pins(args.cell)
-            cells = [args.cell, driver_pins(dut.inputs[dut.switching]).cell, KIT_INV.cell]
-            netlists = [Path(args.extracted) / f"{name}.spice" for name in dict.fromkeys(cells)]
+            netlists = extracted_netlists(args.cell, args.extracted)
             folder = Path(args.out) if args.out else ROOT / "build" / "energy" / args.cell / corner.name
             header = spiceinit = None
         found = bench(args.cell, corner, netlists, folder, args.load_ff, header, spiceinit)
