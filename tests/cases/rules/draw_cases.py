@@ -177,24 +177,36 @@ def nw_b1(case, d):
     case.box("NWell", 1000 + d, 0, 2000 + d, 3000)
 
 
-def nw_c1(case, d):
+def nw_c(case, d):
     activ = case.box("Activ", 0, 0, 1000, TIE)
     case.around("pSD", activ, PSD_MARGIN)
     tap = case.ntap_right()
     case.box("NWell", -d, -WELL_MARGIN, tap.right + WELL_MARGIN, tap.top + WELL_MARGIN)
+
+
+def nw_c1(case, d):
+    nw_c(case, d)
     case.oxide()
 
 
-def nw_d1(case, d):
+def nw_d(case, d):
     well = case.box("NWell", 0, 0, 2000, 2600)
     activ = case.box("Activ", well.right + d, 1000, well.right + d + 1000, 1000 + TIE)
     case.ptap_right(activ)
+
+
+def nw_d1(case, d):
+    nw_d(case, d)
     case.oxide()
 
 
-def nw_e1(case, d):
+def nw_e(case, d):
     tap = case.tie(0, 0, "n")
     case.box("NWell", -d, -WELL_MARGIN, tap.right + WELL_MARGIN, tap.top + WELL_MARGIN)
+
+
+def nw_e1(case, d):
+    nw_e(case, d)
     case.oxide()
 
 
@@ -232,12 +244,25 @@ def tgo_a(case, d):
     case.box("ThickGateOx", -d, -OXIDE_MARGIN, tap.right + OXIDE_MARGIN, tap.top + OXIDE_MARGIN)
 
 
+def tgo_b(case, d):
+    oxide = case.box("ThickGateOx", 0, 0, 2000, 2000)
+    activ = case.box("Activ", oxide.right + d, 0, oxide.right + d + 1000, TIE)
+    case.ptap_right(activ)
+
+
 def tgo_c(case, d):
     # the gate edge on Activ faces the ThickGateOx edge, so TGO.a sees the same distance
     activ, _ = case.mos(0, 0, LENGTH_HV, WIDTH_N, bottom_endcap=200)
     tap = case.ptap_right()
     case.box("ThickGateOx", activ.left - OXIDE_MARGIN, activ.bottom - d,
              tap.right + OXIDE_MARGIN, activ.top + ENDCAP + OXIDE_MARGIN)
+
+
+def tgo_d(case, d):
+    # the oxide faces a gate edge that lies on the Activ edge, so the Activ is never closer than the gate
+    activ, _ = case.mos(0, 0, LENGTH_LV, WIDTH_N)
+    case.ptap_right()
+    case.box("ThickGateOx", activ.left, activ.top + d, activ.right, activ.top + d + 1000)
 
 
 def tgo_e(case, d):
@@ -250,16 +275,24 @@ def tgo_f(case, d):
 
 
 # GATPOLY
-def gat_a3(case, d):
+def gat_a1(case, d):
     case.mos(0, 0, d, WIDTH_N)
     case.ptap_right()
+
+
+def gat_a2(case, d):
+    case.mos(0, 0, d, WIDTH_P, kind="p")
+    case.ntap_right()
+    case.well()
+
+
+def gat_a3(case, d):
+    gat_a1(case, d)
     case.oxide()
 
 
 def gat_a4(case, d):
-    case.mos(0, 0, d, WIDTH_P, kind="p")
-    case.ntap_right()
-    case.well()
+    gat_a2(case, d)
     case.oxide()
 
 
@@ -327,17 +360,25 @@ def psd_d1(case, d):
     case.well()
 
 
-def psd_i1(case, d):
-    case.mos(0, 0, LENGTH_HV, WIDTH_P, kind="p", psd_bottom=d)
+def psd_i(case, d, length=LENGTH_LV):
+    case.mos(0, 0, length, WIDTH_P, kind="p", psd_bottom=d)
     case.ntap_right()
     case.well()
+
+
+def psd_i1(case, d):
+    psd_i(case, d, LENGTH_HV)
     case.oxide()
 
 
-def psd_j1(case, d):
-    activ, _ = case.mos(0, 0, LENGTH_HV, WIDTH_N)
+def psd_j(case, d, length=LENGTH_LV):
+    activ, _ = case.mos(0, 0, length, WIDTH_N)
     gate_left = activ.left + DIFFUSION
     case.tie(gate_left, activ.top + d + TIE_PSD, "p")
+
+
+def psd_j1(case, d):
+    psd_j(case, d, LENGTH_HV)
     case.oxide()
 
 
@@ -525,8 +566,11 @@ DRAW = {
     "NW.a": nw_a,
     "NW.b": nw_b,
     "NW.b1": nw_b1,
+    "NW.c": nw_c,
     "NW.c1": nw_c1,
+    "NW.d": nw_d,
     "NW.d1": nw_d1,
+    "NW.e": nw_e,
     "NW.e1": nw_e1,
     "NW.f1": nw_f1,
     "Act.a": act_a,
@@ -534,9 +578,13 @@ DRAW = {
     "Act.c": act_c,
     "Act.d": act_d,
     "TGO.a": tgo_a,
+    "TGO.b": tgo_b,
     "TGO.c": tgo_c,
+    "TGO.d": tgo_d,
     "TGO.e": tgo_e,
     "TGO.f": tgo_f,
+    "Gat.a1": gat_a1,
+    "Gat.a2": gat_a2,
     "Gat.a3": gat_a3,
     "Gat.a4": gat_a4,
     "Gat.b": gat_b,
@@ -550,7 +598,9 @@ DRAW = {
     "pSD.c1": psd_c1,
     "pSD.d": psd_d,
     "pSD.d1": psd_d1,
+    "pSD.i": psd_i,
     "pSD.i1": psd_i1,
+    "pSD.j": psd_j,
     "pSD.j1": psd_j1,
     "pSD.k": psd_k,
     "Cnt.a": cnt_a,
