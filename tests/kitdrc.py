@@ -13,7 +13,7 @@ import pytest
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-DRC_TIMEOUT = 180  # s, the rule cases take about 75 s on one core
+DRC_TIMEOUT = 300  # s, the rule cases took 107 s on one core with 151 cases
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
