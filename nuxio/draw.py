@@ -43,6 +43,16 @@ class Box:
 
 
 @dataclass
+class Island:
+    """VDD12 NWell island: its well, oxide opening, tie contacts and the thin inverter's two devices."""
+    nwell: "Box"
+    hole: "Box"
+    tie: "Box"
+    pmos: "Mos"
+    nmos: "Mos"
+
+
+@dataclass
 class Mos:
     """Placed transistor: its activ, gate and contact columns."""
     activ: Box
@@ -63,6 +73,7 @@ class Cell:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.pins = {}
+        self.oxide_holes = []
 
     # UNITS
 
@@ -249,12 +260,17 @@ class Cell:
         rules = self.rules
         return rules.snap_up(max(rules["Act.c"], rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"]))
 
-    def mos(self, kind, gate_x, bottom, width, length=None):
-        """Thick-oxide transistor with vertical gate at gate_x and Activ from bottom up by width."""
+    def minimum_length(self, kind, thin=False):
         if kind not in ("nmos", "pmos"):
             raise DrawError(f"{self.name}: unknown device kind {kind}")
+        if thin:
+            return self.rules["Gat.a1"] if kind == "nmos" else self.rules["Gat.a2"]
+        return self.rules["Gat.a3"] if kind == "nmos" else self.rules["Gat.a4"]
+
+    def mos(self, kind, gate_x, bottom, width, length=None, thin=False):
+        """Transistor with vertical gate at gate_x and Activ from bottom up by width; thin ones lie outside ThickGateOx."""
         rules = self.rules
-        minimum = rules["Gat.a3"] if kind == "nmos" else rules["Gat.a4"]
+        minimum = self.minimum_length(kind, thin)
         length = length or minimum
         if length < minimum:
             raise DrawError(f"{self.name}: {kind} length {length} below the kit minimum")
@@ -268,7 +284,7 @@ class Cell:
         else:
             self.keep_from_sides("P+ Activ", activ, self.template["pactiv_margin"])
         gate = Box(gate_left, bottom, gate_right, top)
-        self.keep_from_rails("gate", gate, rules["TGO.c"])
+        self.keep_from_rails("gate", gate, rules["TGO.d"] if thin else rules["TGO.c"])
         self.rect("Activ", activ)
         self.rect("GatPoly", gate.grown(0, rules["Gat.c"]))
 
@@ -278,13 +294,175 @@ class Cell:
         source = self.contact_column(round(gate_left - offset, 4), span_bottom, span_top)
         drain = self.contact_column(round(gate_right + offset, 4), span_bottom, span_top)
 
-        if kind == "pmos":
+        if kind == "pmos" and thin:
+            self.rect("pSD", activ.grown(rules["pSD.c"]).union(gate.grown(rules["pSD.i"])))
+        elif kind == "pmos":
             implant = activ.grown(rules["pSD.c"]).union(gate.grown(rules["pSD.i1"]))
             if implant.top > self.height - self.template["band_psd_top_margin"] + 1e-9:
                 raise DrawError(f"{self.name}: pSD {round(self.height - implant.top, 4)} um below the top edge, "
                                 f"the template asks for {self.template['band_psd_top_margin']} um")
             self.rect("pSD", self.band_implant(implant))
         return Mos(activ, gate, source, drain)
+
+    def chain(self, kind, left, edge, gates):
+        """Thick-oxide devices in a row on one Activ, every diffusion contacted.
+
+        gates holds (length, width) pairs. NMOS Activ is bottom-aligned on edge, PMOS top-aligned. Where two
+        neighbours differ in width, the taller one's contact column sits beside it and the Activ steps down
+        Gat.d clear of the shorter gate.
+        """
+        rules = self.rules
+        if kind not in ("nmos", "pmos") or not gates:
+            raise DrawError(f"{self.name}: bad chain of {kind}")
+        reach = self.diffusion_reach()
+        offset = rules["Cnt.f"] + rules["Cnt.a"] / 2
+        stepped = rules["Cnt.f"] + rules["Cnt.a"] + max(rules["Cnt.f"], rules["Cnt.c"] + rules["Gat.d"])
+        shared = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+
+        def span(width):
+            return (edge, round(edge + width, 4)) if kind == "nmos" else (round(edge - width, 4), edge)
+
+        # gate positions
+        lefts, x = [], round(left + reach, 4)
+        for index, (length, width) in enumerate(gates):
+            if length < self.minimum_length(kind):
+                raise DrawError(f"{self.name}: {kind} length {length} below the kit minimum")
+            lefts.append(x)
+            if index + 1 < len(gates):
+                x = round(x + length + (shared if width == gates[index + 1][1] else stepped), 4)
+
+        # diffusions: (contact x, height of the contacted part, Activ pieces)
+        columns, pieces = [], []
+        for index in range(len(gates) + 1):
+            before = gates[index - 1] if index > 0 else None
+            after = gates[index] if index < len(gates) else None
+            if before is None:
+                bottom, top = span(after[1])
+                columns.append((round(lefts[0] - offset, 4), after[1]))
+                pieces.append(Box(round(lefts[0] - reach, 4), bottom, lefts[0], top))
+                continue
+            gate_end = round(lefts[index - 1] + before[0], 4)
+            if after is None:
+                columns.append((round(gate_end + offset, 4), before[1]))
+                pieces.append(Box(gate_end, span(before[1])[0], round(gate_end + reach, 4), span(before[1])[1]))
+                continue
+            if before[1] >= after[1]:
+                x = round(gate_end + offset, 4)
+                tall = Box(gate_end, span(before[1])[0], round(x + rules["Cnt.a"] / 2 + rules["Cnt.c"], 4),
+                           span(before[1])[1])
+            else:
+                x = round(lefts[index] - offset, 4)
+                tall = Box(round(x - rules["Cnt.a"] / 2 - rules["Cnt.c"], 4), span(after[1])[0], lefts[index],
+                           span(after[1])[1])
+            short = min(before[1], after[1])
+            columns.append((x, max(before[1], after[1])))
+            pieces += [tall, Box(gate_end, span(short)[0], lefts[index], span(short)[1])]
+
+        # gates and their poly end caps
+        devices = []
+        for index, (length, width) in enumerate(gates):
+            bottom, top = span(width)
+            gate = Box(lefts[index], bottom, round(lefts[index] + length, 4), top)
+            self.keep_from_rails("gate", gate, rules["TGO.c"])
+            self.rect("GatPoly", gate.grown(0, rules["Gat.c"]))
+            pieces.append(gate)
+            devices.append(gate)
+        margin = self.template["nactiv_margin"] if kind == "nmos" else self.template["pactiv_margin"]
+        for piece in pieces:
+            self.keep_from_sides("N+ Activ" if kind == "nmos" else "P+ Activ", piece, margin)
+            self.rect("Activ", piece)
+
+        # contact columns over the contacted height
+        contacts = []
+        for x, height in columns:
+            bottom, top = span(height)
+            contacts.append(self.contact_column(x, bottom + rules["Cnt.c"], top - rules["Cnt.c"]))
+
+        if kind == "pmos":
+            extent = pieces[0]
+            for piece in pieces[1:]:
+                extent = extent.union(piece)
+            implant = Box(extent.left - rules["pSD.c"], extent.bottom - rules["pSD.c"],
+                          extent.right + rules["pSD.c"], extent.top + rules["pSD.c"])
+            for gate in devices:
+                implant = implant.union(gate.grown(rules["pSD.i1"]))
+            if implant.top > self.height - self.template["band_psd_top_margin"] + 1e-9:
+                raise DrawError(f"{self.name}: pSD {round(self.height - implant.top, 4)} um below the top edge, "
+                                f"the template asks for {self.template['band_psd_top_margin']} um")
+            self.rect("pSD", self.band_implant(implant))
+        activs = [piece for piece in pieces if piece not in devices]
+        return [Mos(gate.union(contacts[index]).union(contacts[index + 1]), gate, contacts[index], contacts[index + 1])
+                for index, gate in enumerate(devices)], activs
+
+    # THIN-OXIDE ISLAND
+
+    def oxide_hole(self, box):
+        """An opening in the cell's ThickGateOx for thin-oxide devices."""
+        self.oxide_holes.append(box)
+        return box
+
+    def nwell_distance(self, first, second):
+        dx = max(first.left - second.right, second.left - first.right, 0)
+        dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+        return math.hypot(dx, dy)
+
+    def island_layout(self, left, pmos_width, nmos_width):
+        """Boxes of a VDD12 island whose NWell starts at left: NWell, tie, and where the thin devices go."""
+        rules = self.rules
+        length = self.minimum_length("pmos", thin=True)
+        reach = self.diffusion_reach()
+
+        # The island of the row flipped across VSS is another net, so each keeps half of NW.b1 from the edge.
+        bottom = rules.snap_up(rules["NW.b1"] / 2)
+        pmos_bottom = round(bottom + rules["NW.c"], 4)
+        top = round(pmos_bottom + pmos_width + rules["NW.c"], 4)
+
+        # well tie, then the PMOS a pSD.c and pSD.d1 clear of it
+        tie_left = round(left + rules["NW.e"], 4)
+        tie = Box(tie_left, round(bottom + rules["NW.e"], 4),
+                  round(tie_left + rules["Cnt.a"] + 2 * rules["Cnt.c"], 4), round(top - rules["NW.e"], 4))
+        pmos_left = round(tie.right + max(rules["Act.b"], rules["pSD.c"] + rules["pSD.d1"]), 4)
+        activ_right = round(pmos_left + 2 * reach + length, 4)
+        return {"nwell": Box(left, bottom, round(activ_right + rules["NW.c"], 4), top), "tie": tie,
+                "gate_x": round(pmos_left + reach + length / 2, 4), "length": length,
+                "pmos_bottom": pmos_bottom, "nmos_bottom": round(top + rules["NW.d"], 4)}
+
+    def island(self, left, pmos_width, nmos_width, keep_from):
+        """VDD12 NWell island with its ntap1 and a thin PMOS, under a thin NMOS on the same gate.
+
+        Both devices have their sources on the left and drains on the right. keep_from holds every VDD33
+        NWell box, the cell's own and the neighbours', that the island must keep NW.b1 from.
+        """
+        rules, template = self.rules, self.template
+        plan = self.island_layout(left, pmos_width, nmos_width)
+        nwell, tie, gate_x, length = plan["nwell"], plan["tie"], plan["gate_x"], plan["length"]
+        if tie.width * tie.height < rules["Act.d"]:
+            raise DrawError(f"{self.name}: island well tie below the Activ area Act.d")
+        for box in keep_from:
+            gap = self.nwell_distance(nwell, box)
+            if gap < rules["NW.b1"] - 1e-9:
+                raise DrawError(f"{self.name}: VDD12 island {gap:.3f} um from VDD33 NWell at {box}, NW.b1 asks "
+                                f"for {rules['NW.b1']} um")
+        if nwell.top > self.height - template["nwell_extension"] - rules["NW.b1"] + 1e-9:
+            raise DrawError(f"{self.name}: VDD12 island top {nwell.top} um within NW.b1 of the flipped row's band")
+
+        self.rect("NWell", nwell)
+        self.rect("Activ", tie)
+        tie_contacts = self.contact_grid(tie)
+        pmos = self.mos("pmos", gate_x, plan["pmos_bottom"], pmos_width, length, thin=True)
+        nmos = self.mos("nmos", gate_x, plan["nmos_bottom"], nmos_width, length, thin=True)
+        self.rect("GatPoly", Box(gate_x - length / 2, pmos.gate.top, gate_x + length / 2, nmos.gate.bottom))
+
+        # oxide opening, with at least TGO.f of oxide left below it at the VSS edge
+        extent = tie.union(pmos.activ).union(nmos.activ)
+        hole = Box(round(extent.left - rules["TGO.b"], 4), round(extent.bottom - rules["TGO.b"], 4),
+                   round(extent.right + rules["TGO.b"], 4),
+                   max(round(extent.top + rules["TGO.b"], 4), round(nmos.gate.top + rules["TGO.d"], 4)))
+        if hole.bottom < rules["TGO.f"] - 1e-9:
+            raise DrawError(f"{self.name}: oxide below the island opening is {hole.bottom} um, TGO.f asks for "
+                            f"{rules['TGO.f']} um")
+        self.oxide_hole(hole)
+        return Island(nwell, hole, tie_contacts, pmos, nmos)
 
     def poly_contact(self, x, y):
         """Contact on GatPoly with its enclosure; returns the contact box."""
@@ -325,6 +503,10 @@ class Cell:
         for name in ("Metal1", "Metal2", "Metal3", "GatPoly", "Activ", "pSD", "NWell", "ThickGateOx"):
             index = self.layer(name)
             merged = db.Region(self.top.shapes(index))
+            if name == "ThickGateOx":
+                for hole in self.oxide_holes:
+                    merged -= db.Region(db.Box(self.units(hole.left), self.units(hole.bottom),
+                                               self.units(hole.right), self.units(hole.top)))
             merged.merge()
             self.top.shapes(index).clear()
             self.top.shapes(index).insert(merged)
