@@ -1,0 +1,5 @@
+* NXINV, extracted form, with a port that the schematic does not have
+.subckt NXINV A Y VDD33 VSS B
+X0 Y A VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.45u pre_layout=0
+X1 Y A VDD33 VDD33 sg13_hv_pmos ad=0.3264p pd=2.6u as=0.3264p ps=2.6u w=0.96u l=0.4u pre_layout=0
+.ends NXINV

@@ -1,0 +1,5 @@
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 3.3
+temp = 25

@@ -1,0 +1,7 @@
+* NXINV, extracted form, with the pull-down's bulk on the untied substrate
+.subckt NXINV A Y VDD33 VSS
+X0 Y A VSS untied_substrate sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.45u pre_layout=0
+X1 Y A VDD33 VDD33 sg13_hv_pmos ad=0.3264p pd=2.6u as=0.3264p ps=2.6u w=0.96u l=0.4u pre_layout=0
+Rfloat0 untied_substrate 0 1e15
+Rsubstrate untied_substrate 0 1m
+.ends NXINV
