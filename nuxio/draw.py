@@ -304,20 +304,26 @@ class Cell:
             self.rect("pSD", self.band_implant(implant))
         return Mos(activ, gate, source, drain)
 
-    def chain(self, kind, left, edge, gates):
-        """Thick-oxide devices in a row on one Activ, every diffusion contacted.
+    def chain(self, kind, left, edge, gates, contacted=None):
+        """Thick-oxide devices in a row on one Activ.
 
-        gates holds (length, width) pairs. NMOS Activ is bottom-aligned on edge, PMOS top-aligned. Where two
-        neighbours differ in width, the taller one's contact column sits beside it and the Activ steps down
-        Gat.d clear of the shorter gate.
+        gates holds (length, width) pairs. NMOS Activ is bottom-aligned on edge, PMOS top-aligned. contacted
+        says for each diffusion, ends included, whether it has a contact column; an uncontacted one joins two
+        gates of one width in series, Gat.b1 apart. Where two contacted neighbours differ in width, the
+        taller one's contact column sits beside it and the Activ steps down Gat.d clear of the shorter gate.
         """
         rules = self.rules
         if kind not in ("nmos", "pmos") or not gates:
             raise DrawError(f"{self.name}: bad chain of {kind}")
+        contacted = contacted or [True] * (len(gates) + 1)
+        if len(contacted) != len(gates) + 1 or not (contacted[0] and contacted[-1]):
+            raise DrawError(f"{self.name}: a chain of {len(gates)} gates needs {len(gates) + 1} diffusions, "
+                            "contacted at both ends")
         reach = self.diffusion_reach()
         offset = rules["Cnt.f"] + rules["Cnt.a"] / 2
         stepped = rules["Cnt.f"] + rules["Cnt.a"] + max(rules["Cnt.f"], rules["Cnt.c"] + rules["Gat.d"])
         shared = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+        series = max(rules["Gat.b1"], rules["Act.c"])
 
         def span(width):
             return (edge, round(edge + width, 4)) if kind == "nmos" else (round(edge - width, 4), edge)
@@ -329,7 +335,13 @@ class Cell:
                 raise DrawError(f"{self.name}: {kind} length {length} below the kit minimum")
             lefts.append(x)
             if index + 1 < len(gates):
-                x = round(x + length + (shared if width == gates[index + 1][1] else stepped), 4)
+                following = gates[index + 1][1]
+                if not contacted[index + 1]:
+                    if following != width:
+                        raise DrawError(f"{self.name}: series gates of widths {width} and {following} um")
+                    x = round(x + length + series, 4)
+                else:
+                    x = round(x + length + (shared if width == following else stepped), 4)
 
         # diffusions: (contact x, height of the contacted part, Activ pieces)
         columns, pieces = [], []
@@ -345,6 +357,10 @@ class Cell:
             if after is None:
                 columns.append((round(gate_end + offset, 4), before[1]))
                 pieces.append(Box(gate_end, span(before[1])[0], round(gate_end + reach, 4), span(before[1])[1]))
+                continue
+            if not contacted[index]:
+                columns.append(None)
+                pieces.append(Box(gate_end, span(before[1])[0], lefts[index], span(before[1])[1]))
                 continue
             if before[1] >= after[1]:
                 x = round(gate_end + offset, 4)
@@ -374,7 +390,11 @@ class Cell:
 
         # contact columns over the contacted height
         contacts = []
-        for x, height in columns:
+        for column in columns:
+            if column is None:
+                contacts.append(None)
+                continue
+            x, height = column
             bottom, top = span(height)
             contacts.append(self.contact_column(x, bottom + rules["Cnt.c"], top - rules["Cnt.c"]))
 
@@ -391,8 +411,13 @@ class Cell:
                                 f"the template asks for {self.template['band_psd_top_margin']} um")
             self.rect("pSD", self.band_implant(implant))
         activs = [piece for piece in pieces if piece not in devices]
-        return [Mos(gate.union(contacts[index]).union(contacts[index + 1]), gate, contacts[index], contacts[index + 1])
-                for index, gate in enumerate(devices)], activs
+        placed = []
+        for index, gate in enumerate(devices):
+            extent = gate
+            for contact in (contacts[index], contacts[index + 1]):
+                extent = extent.union(contact) if contact else extent
+            placed.append(Mos(extent, gate, contacts[index], contacts[index + 1]))
+        return placed, activs
 
     # THIN-OXIDE ISLAND
 
