@@ -29,7 +29,8 @@ BEND_PS = 1.0
 SETTLE_SHARE = 0.02
 
 START_NS = 0.2
-SETTLE_NS = 2.0
+# LSUP_X1's X node rises through two series PMOS, so at the slow corner its output nears the rail late.
+SETTLE_NS = 5.0
 SETTLE_NS_PER_PF = 20.0
 
 
@@ -418,6 +419,19 @@ def footprint(name):
     return name.rsplit("_", 1)[0].lower() if "_X" in name else name.lower()
 
 
+def shifted_inputs(cell):
+    """Inputs whose domain differs from that of an output: the data pins of a level shifter."""
+    outputs = {cell.domains[output] for output in cell.outputs}
+    return [pin for pin in cell.inputs if outputs and cell.domains[pin] not in outputs]
+
+
+def shift_type(cell, corner):
+    """LH where every shifted input's domain lies below its output's, HL where above, else HL_LH."""
+    kinds = {("LH" if volts(corner, cell.domains[pin]) < volts(corner, cell.domains[output]) else "HL")
+             for pin in shifted_inputs(cell) for output in cell.outputs}
+    return kinds.pop() if len(kinds) == 1 else "HL_LH"
+
+
 def cell_lines(result):
     cell, corner = result.cell, result.corner
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(result.area)};"]
@@ -427,6 +441,9 @@ def cell_lines(result):
             lines.append("    is_filler_cell : true;")
     else:
         lines.append(f'    cell_footprint : "{footprint(cell.name)}";')
+    shifted = shifted_inputs(cell)
+    if shifted:
+        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shift_type(cell, corner)};"]
     for supply in cell.supplies:
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
                   "      pg_type : primary_power;", "    }"]
@@ -450,6 +467,8 @@ def cell_lines(result):
                   f"      related_power_pin : {cell.domains[pin]};"]
         if ground:
             lines.append(f"      related_ground_pin : {ground};")
+        if pin in shifted:
+            lines.append("      level_shifter_data_pin : true;")
         lines += [f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};",
