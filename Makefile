@@ -71,7 +71,7 @@ rules:
 pytest:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 
-test: pytest gds
+test: pytest gds extract
 	$(PYTHON) -m pytest -q --durations=3 tests
 
 # SIGN-OFF

@@ -422,9 +422,19 @@ class Cell:
     # THIN-OXIDE ISLAND
 
     def oxide_hole(self, box):
-        """An opening in the cell's ThickGateOx for thin-oxide devices."""
+        """An opening in the cell's ThickGateOx for thin-oxide devices; oxide drawn later is opened too."""
         self.oxide_holes.append(box)
+        self.open_oxide()
         return box
+
+    def open_oxide(self):
+        shapes = self.top.shapes(self.layer("ThickGateOx"))
+        oxide = db.Region(shapes)
+        for hole in self.oxide_holes:
+            oxide -= db.Region(db.Box(self.units(hole.left), self.units(hole.bottom),
+                                      self.units(hole.right), self.units(hole.top)))
+        shapes.clear()
+        shapes.insert(oxide)
 
     def nwell_distance(self, first, second):
         dx = max(first.left - second.right, second.left - first.right, 0)
@@ -527,11 +537,9 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         for name in ("Metal1", "Metal2", "Metal3", "GatPoly", "Activ", "pSD", "NWell", "ThickGateOx"):
             index = self.layer(name)
-            merged = db.Region(self.top.shapes(index))
             if name == "ThickGateOx":
-                for hole in self.oxide_holes:
-                    merged -= db.Region(db.Box(self.units(hole.left), self.units(hole.bottom),
-                                               self.units(hole.right), self.units(hole.top)))
+                self.open_oxide()
+            merged = db.Region(self.top.shapes(index))
             merged.merge()
             self.top.shapes(index).clear()
             self.top.shapes(index).insert(merged)

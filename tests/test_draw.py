@@ -52,7 +52,7 @@ def test_short_channel_fails():
 
 # ROW FRAME OF THE DRAWN CELLS
 
-DRAWN = ["INV_X1", "TAP", "FILL1", "FILL2", "FILL4"]
+DRAWN = ["INV_X1", "LSUP_X1", "TAP", "FILL1", "FILL2", "FILL4"]
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -64,8 +64,12 @@ def test_frame_follows_the_template(name):
     oxide = template["thick_oxide_side"]
     assert um_box(region(cell, "ThickGateOx").bbox()) == Box(-oxide, 0, round(cell.width + oxide, 4),
                                                              template["height"])
+    # the VDD33 well is the piece that reaches the top edge; a VDD12 island lies apart from it
     side = template["nwell_side"]
-    assert um_box(region(cell, "NWell").bbox()) == Box(
+    band = [polygon for polygon in region(cell, "NWell").merged().each()
+            if um_box(polygon.bbox()).top > template["height"]]
+    assert len(band) == 1
+    assert um_box(band[0].bbox()) == Box(
         -side, template["nwell_bottom"], round(cell.width + side, 4),
         round(template["height"] + template["nwell_extension"], 4))
     rails = {name: cell.pins[name][0][1] for name in ("VSS", "VDD33")}
@@ -75,9 +79,15 @@ def test_frame_follows_the_template(name):
 
 
 @pytest.mark.parametrize("name", DRAWN)
-def test_no_metal2_or_metal3_without_a_vdd12_pin(name):
+def test_metal2_and_metal3_only_in_the_vdd12_pin(name):
     cell = load_layout(name)
-    assert region(cell, "Metal2").is_empty() and region(cell, "Metal3").is_empty()
+    for layer in ("Metal2", "Metal3"):
+        pin = db.Region()
+        for shape_layer, box in cell.pins.get("VDD12", []):
+            if shape_layer == layer:
+                pin.insert(db.Box(cell.units(box.left), cell.units(box.bottom), cell.units(box.right),
+                                  cell.units(box.top)))
+        assert (region(cell, layer) - pin).is_empty(), f"{name}: {layer} outside the VDD12 pin"
 
 
 @pytest.mark.parametrize("name", ["FILL1", "FILL2", "FILL4"])
@@ -326,6 +336,6 @@ def test_placement_in_the_kit_deck(placements, case):
 def test_diagonal_neighbours_across_both_flips(placements):
     outlines, _, found = placements
     diagonal = [name for name in outlines if name.startswith("diagonal_")]
-    assert len(diagonal) == 200
+    assert len(diagonal) == 8 * len(DRAWN) ** 2
     dirty = {name: sorted(found[name]) for name in diagonal if found[name]}
     assert not dirty, "\n".join(f"{name}: {', '.join(rules)}" for name, rules in sorted(dirty.items()))

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -6,15 +7,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from nuxio.draw import Box, Cell, DrawError  # noqa: E402
 
 SITES = 19
-PULL_DOWN_A_WIDTH = 2.0      # MN1, gate A, drain XB
-PULL_DOWN_AN_WIDTH = 1.9     # MN2, gate AN, drain X
-XB_BRANCH_WIDTH = 0.5        # MP2 (gate A) in series with the load MP1 (gate X)
-X_BRANCH_WIDTH = 0.3         # the load MP3 (gate XB) in series with MP4 (gate AN)
-LOAD_LENGTH = 0.4            # MP1 and MP3
-OUTPUT_NMOS_WIDTH = 0.5      # MN5
-OUTPUT_PMOS_WIDTH = 0.6      # MP5
-THIN_PMOS_WIDTH = 0.3        # MP0
-THIN_NMOS_WIDTH = 0.6        # MN0
+# channel widths in um by the schematic's device names; a sizing study passes its own to build()
+WIDTHS = {
+    "MN1": 2.0,      # pull-down, gate A, drain XB
+    "MN2": 1.9,      # pull-down, gate AN, drain X
+    "MP2": 0.5,      # gate A, in series with the load MP1 (gate X) on XB
+    "MP4": 0.3,      # gate AN, in series with the load MP3 (gate XB) on X
+    "MN5": 0.5,      # output inverter
+    "MP5": 0.6,
+    "MP0": 0.3,      # input inverter in the VDD12 island
+    "MN0": 0.6,
+}
+LOAD_LENGTH = 0.4    # MP1 and MP3
 
 # Metal1 tracks of the wiring
 A_TRACKS = (4, 5)
@@ -22,7 +26,11 @@ AN_TRACK = 6
 XB_TRACK = 7
 
 
-def build():
+def build(widths=None):
+    widths = dict(WIDTHS, **(widths or {}))
+    unknown = set(widths) - set(WIDTHS)
+    if unknown:
+        raise DrawError(f"LSUP_X1: no device {', '.join(sorted(unknown))} to size")
     cell = Cell("LSUP_X1", SITES)
     rules, template = cell.rules, cell.template
     cell.frame(nwell=False)
@@ -44,22 +52,22 @@ def build():
     # MP5 shares VDD33 with the series pair MP2, MP1; MN5 shares VSS with the pull-down MN1.
     (output_p, series_a, load_xb), pmos_left = cell.chain(
         "pmos", template["pactiv_margin"], pmos_top,
-        [(pmos_length, OUTPUT_PMOS_WIDTH), (pmos_length, XB_BRANCH_WIDTH), (LOAD_LENGTH, XB_BRANCH_WIDTH)],
+        [(pmos_length, widths["MP5"]), (pmos_length, widths["MP2"]), (LOAD_LENGTH, widths["MP2"])],
         [True, True, False, True])
     output_x = output_p.gate.centre[0]
     (output_n, pull_a), nmos_left = cell.chain(
         "nmos", round(output_x - nmos_length / 2 - reach, 4), nmos_bottom,
-        [(nmos_length, OUTPUT_NMOS_WIDTH), (nmos_length, PULL_DOWN_A_WIDTH)])
+        [(nmos_length, widths["MN5"]), (nmos_length, widths["MN1"])])
 
     # RIGHT: THE X BRANCH, ITS DRAIN ON THE SIDE EDGE OVER MN2'S
     series_space = max(rules["Gat.b1"], rules["Act.c"])
     chain_length = round(2 * reach + LOAD_LENGTH + series_space + pmos_length, 4)
     (load_x, series_an), pmos_right = cell.chain(
         "pmos", round(width - template["pactiv_margin"] - chain_length, 4), pmos_top,
-        [(LOAD_LENGTH, X_BRANCH_WIDTH), (pmos_length, X_BRANCH_WIDTH)], [True, False, True])
+        [(LOAD_LENGTH, widths["MP4"]), (pmos_length, widths["MP4"])], [True, False, True])
     drain_x = series_an.drain.centre[0]
     pull_an_gate = round(drain_x - rules["Cnt.f"] - contact_half - nmos_length / 2, 4)
-    pull_an = cell.mos("nmos", pull_an_gate, nmos_bottom, PULL_DOWN_AN_WIDTH)
+    pull_an = cell.mos("nmos", pull_an_gate, nmos_bottom, widths["MN2"])
 
     # VDD33 NWELL
     # The band narrows to a strip along the top rail, with band-height stubs at the side edges that hold a
@@ -82,13 +90,13 @@ def build():
     via_reach = rules["V1.a"] / 2 + rules["V1.c1"]
 
     def vdd12_columns(left):
-        plan = cell.island_layout(left, THIN_PMOS_WIDTH, THIN_NMOS_WIDTH)
+        plan = cell.island_layout(left, widths["MP0"], widths["MN0"])
         first = plan["tie"].left + rules["Cnt.c"]
         last = plan["gate_x"] - plan["length"] / 2 - rules["Cnt.f"]
         return [index for index in range(SITES) if first + via_reach <= cell.column_x(index) <= last - via_reach]
 
     def clear(left):
-        outline = cell.island_layout(left, THIN_PMOS_WIDTH, THIN_NMOS_WIDTH)["nwell"]
+        outline = cell.island_layout(left, widths["MP0"], widths["MN0"])["nwell"]
         return all(cell.nwell_distance(outline, box) >= rules["NW.b1"] - 1e-9 for box in wells + neighbours)
 
     nmos_right = max(piece.right for piece in nmos_left)
@@ -97,7 +105,7 @@ def build():
         island_left = round(island_left + rules.grid, 4)
         if island_left > width:
             raise DrawError("LSUP_X1: no place for the VDD12 island between the VDD33 wells")
-    island = cell.island(island_left, THIN_PMOS_WIDTH, THIN_NMOS_WIDTH, wells + neighbours)
+    island = cell.island(island_left, widths["MP0"], widths["MN0"], wells + neighbours)
     for device in (pull_a.activ, pull_an.activ):
         if cell.nwell_distance(island.nwell, device) < rules["NW.d1"] - 1e-9:
             raise DrawError("LSUP_X1: a pull-down within NW.d1 of the VDD12 island")
@@ -207,5 +215,21 @@ def build():
     return cell
 
 
+def main(argv):
+    parser = argparse.ArgumentParser(description="draw LSUP_X1")
+    parser.add_argument("out", nargs="?", default="build/gds/LSUP_X1.gds")
+    parser.add_argument("--width", action="append", default=[], metavar="DEVICE=UM",
+                        help="channel width of one device, for a sizing study")
+    args = parser.parse_args(argv)
+    widths = {}
+    for item in args.width:
+        name, _, value = item.partition("=")
+        try:
+            widths[name] = float(value)
+        except ValueError:
+            parser.error(f"--width {item}: not DEVICE=UM")
+    build(widths).write(args.out)
+
+
 if __name__ == "__main__":
-    build().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/LSUP_X1.gds")
+    main(sys.argv[1:])

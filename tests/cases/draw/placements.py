@@ -6,9 +6,9 @@ from layouts import load_layout, vdd12_cell
 from nuxio.draw import DBU, Box
 
 TOP = "NXPLACED"
-DRAWN = ["INV_X1", "TAP", "FILL1", "FILL2", "FILL4"]
+DRAWN = ["INV_X1", "LSUP_X1", "TAP", "FILL1", "FILL2", "FILL4"]
 COLUMNS = 20
-PITCH_X = 10.0  # um, beyond NW.b1 between the bands of two cases
+PITCH_X = 30.0  # um, two of the widest cells side by side, with NW.b1 between cases
 PITCH_Y = 16.0
 
 
