@@ -115,7 +115,10 @@ def arcs_of(cell):
 
 
 def volts(corner, supply):
-    return {"VDD33": corner.vdd33, "VDD12": corner.vdd12}[supply]
+    table = {"VDD33": corner.vdd33, "VDD12": corner.vdd12}
+    if supply not in table:
+        raise CharacterizeError(f"no voltage for the domain {supply} at corner {corner.name}")
+    return table[supply]
 
 
 # DECKS
@@ -419,16 +422,25 @@ def footprint(name):
     return name.rsplit("_", 1)[0].lower() if "_X" in name else name.lower()
 
 
+def shifted_pairs(cell):
+    """(input, output) pairs where the output depends on an input of another domain."""
+    pairs = []
+    for output in cell.outputs:
+        for pin, _, _ in function.arcs(cell.functions[output], cell.inputs):
+            if cell.domains[pin] != cell.domains[output]:
+                pairs.append((pin, output))
+    return pairs
+
+
 def shifted_inputs(cell):
-    """Inputs whose domain differs from that of an output: the data pins of a level shifter."""
-    outputs = {cell.domains[output] for output in cell.outputs}
-    return [pin for pin in cell.inputs if outputs and cell.domains[pin] not in outputs]
+    """The data pins of a level shifter: inputs that reach an output of another domain."""
+    return list(dict.fromkeys(pin for pin, _ in shifted_pairs(cell)))
 
 
 def shift_type(cell, corner):
     """LH where every shifted input's domain lies below its output's, HL where above, else HL_LH."""
-    kinds = {("LH" if volts(corner, cell.domains[pin]) < volts(corner, cell.domains[output]) else "HL")
-             for pin in shifted_inputs(cell) for output in cell.outputs}
+    kinds = {"LH" if volts(corner, cell.domains[pin]) < volts(corner, cell.domains[output]) else "HL"
+             for pin, output in shifted_pairs(cell)}
     return kinds.pop() if len(kinds) == 1 else "HL_LH"
 
 

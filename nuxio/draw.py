@@ -94,6 +94,8 @@ class Cell:
         shape = db.Box(self.units(box.left), self.units(box.bottom),
                        self.units(box.right), self.units(box.top))
         self.top.shapes(self.layer(layer)).insert(shape)
+        if layer == "ThickGateOx" and self.oxide_holes:
+            self.open_oxide()
         return box
 
     def label(self, layer, text, x, y):
@@ -315,7 +317,7 @@ class Cell:
         rules = self.rules
         if kind not in ("nmos", "pmos") or not gates:
             raise DrawError(f"{self.name}: bad chain of {kind}")
-        contacted = contacted or [True] * (len(gates) + 1)
+        contacted = [True] * (len(gates) + 1) if contacted is None else contacted
         if len(contacted) != len(gates) + 1 or not (contacted[0] and contacted[-1]):
             raise DrawError(f"{self.name}: a chain of {len(gates)} gates needs {len(gates) + 1} diffusions, "
                             "contacted at both ends")

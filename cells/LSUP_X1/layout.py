@@ -106,11 +106,16 @@ def build(widths=None):
         if island_left > width:
             raise DrawError("LSUP_X1: no place for the VDD12 island between the VDD33 wells")
     island = cell.island(island_left, widths["MP0"], widths["MN0"], wells + neighbours)
-    for device in (pull_a.activ, pull_an.activ):
-        if cell.nwell_distance(island.nwell, device) < rules["NW.d1"] - 1e-9:
-            raise DrawError("LSUP_X1: a pull-down within NW.d1 of the VDD12 island")
-        if cell.nwell_distance(island.hole, device) < rules["TGO.a"] - 1e-9:
-            raise DrawError("LSUP_X1: a pull-down within TGO.a of the oxide opening")
+
+    # every thick NMOS keeps NW.d1 from each well and TGO.a from the oxide opening
+    def keep(what, box, others, gap, rule):
+        for other in others:
+            if cell.nwell_distance(box, other) < gap - 1e-9:
+                raise DrawError(f"LSUP_X1: {what} within {rule} of {other}")
+
+    for piece in nmos_left + [pull_an.activ]:
+        keep("NMOS Activ", piece, wells + neighbours + [island.nwell], rules["NW.d1"], "NW.d1")
+        keep("NMOS Activ", piece, [island.hole], rules["TGO.a"], "TGO.a")
 
     # SUPPLY STRAPS
     for contacts in (output_p.drain, load_x.source):
@@ -144,6 +149,7 @@ def build(widths=None):
     an_right = min(pull_an.gate.right, series_an.gate.right)
     cell.rect("GatPoly", Box(an_left, pull_an.gate.top, an_right, series_an.gate.bottom))
     an_contact = cell.poly_contact(rules.snap((an_left + an_right) / 2), an_y)
+    keep("AN contact", an_contact, [pull_an.activ], rules["Cnt.e"], "Cnt.e")
     an_pad = cell.metal_over(an_contact, endcap_vertical=False)
     cell.rect("Metal1", Box(an_strap.left, an_pad.bottom, an_pad.right, an_pad.top))
     cell.rect("Metal1", Box(an_strap.left, an_strap.bottom, an_strap.right, an_pad.top))
@@ -176,10 +182,13 @@ def build(widths=None):
     xb_y = cell.track_y(XB_TRACK)
     xb_drain_p = cell.metal_over(load_xb.drain)
     out_contact = cell.poly_contact(output_x, xb_y)
+    keep("output gate contact", out_contact, [output_n.activ, output_p.activ] + pmos_left + nmos_left,
+         rules["Cnt.e"], "Cnt.e")
     # the narrower PMOS gate carries the poly between the two, so no poly runs beside MP5's Activ
     cell.rect("GatPoly", Box(max(output_n.gate.left, output_p.gate.left), output_n.gate.top,
                              min(output_n.gate.right, output_p.gate.right), output_p.gate.bottom))
     xb_contact = cell.poly_contact(round(load_x.gate.left + pad_half, 4), xb_y)
+    keep("MP3 gate contact", xb_contact, [pull_an.activ] + pmos_right, rules["Cnt.e"], "Cnt.e")
     cell.rect("GatPoly", Box(load_x.gate.left, xb_contact.bottom - rules["Cnt.d"], load_x.gate.right,
                              load_x.gate.bottom))
     xb_run = cell.metal_over(out_contact, endcap_vertical=False).union(
