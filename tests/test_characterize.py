@@ -385,3 +385,101 @@ def test_inverter_verilog_model(typical_inverter, tmp_path):
     text = written.read_text()
     assert "module INV_X1 (A, Y);" in text and "assign Y = ~A;" in text
     assert f"(A => Y) = ({rise:.3f}, {fall:.3f});" in text
+
+
+# LEVEL SHIFTERS
+
+def shifter(inputs, outputs):
+    """A cdl.Cell of inputs as (pin, domain) and outputs as (pin, domain, function) on VDD12, VDD33 and VSS."""
+    from nuxio import function
+
+    supplies = ["VDD12", "VDD33", "VSS"]
+    ports = [pin for pin, _ in inputs] + [pin for pin, _, _ in outputs] + supplies
+    directions = {**{pin: "input" for pin, _ in inputs}, **{pin: "output" for pin, _, _ in outputs},
+                  **{supply: "inout" for supply in supplies}}
+    domains = {pin: domain for pin, domain, *_ in inputs + outputs}
+    functions = {pin: function.parse(text) for pin, _, text in outputs}
+    return cdl.Cell("NXSHIFT", ports, directions, domains, functions=functions)
+
+
+def written_cell(cell, corner=TYPICAL):
+    result = characterize.CellResult(cell, corner, 1.0, capacitance={pin: (0.001, 0.001) for pin in cell.inputs})
+    return liberty.parse(characterize.liberty_text([result], corner, "test")).one("cell", cell.name)
+
+
+def data_pins(group):
+    return [pin.args[0] for pin in group.all("pin") if pin.attributes.get("level_shifter_data_pin") == "true"]
+
+
+@pytest.mark.parametrize("inputs, outputs, shifted, kind", [
+    ([("A", "VDD12")], [("Y", "VDD33", "A")], ["A"], "LH"),
+    ([("A", "VDD33")], [("Y", "VDD12", "A")], ["A"], "HL"),
+    ([("A", "VDD12"), ("EN", "VDD33")], [("Y", "VDD33", "A & EN")], ["A"], "LH"),
+    ([("EN", "VDD33"), ("A", "VDD12")], [("Y", "VDD33", "A & EN")], ["A"], "LH"),
+    ([("A", "VDD12"), ("B", "VDD12")], [("Y", "VDD33", "A & B")], ["A", "B"], "LH"),
+], ids=["LH", "HL", "enable_after", "enable_before", "two_data_pins"])
+def test_shifted_inputs_and_type(inputs, outputs, shifted, kind):
+    cell = shifter(inputs, outputs)
+    assert characterize.shifted_inputs(cell) == shifted
+    assert characterize.shift_type(cell, TYPICAL) == kind
+    written = written_cell(cell)
+    assert written.attributes["is_level_shifter"] == "true"
+    assert written.attributes["level_shifter_type"] == kind
+    assert data_pins(written) == shifted
+
+
+# The type turns where the VDD12 of the corner passes its VDD33.
+@pytest.mark.parametrize("vdd12, kind", [(3.29, "LH"), (3.31, "HL")])
+def test_shift_type_at_and_past_equal_domain_voltages(vdd12, kind):
+    corner = spice.Corner(TYPICAL.name, TYPICAL.process, TYPICAL.vdd33, vdd12, TYPICAL.temp, TYPICAL.params)
+    cell = shifter([("A", "VDD12")], [("Y", "VDD33", "A")])
+    assert characterize.shift_type(cell, corner) == kind
+
+
+# Y takes A up to VDD33 and Z takes B down to VDD12. Every input shares its domain with one of the
+# outputs, so the HL_LH branch is never reached by a cell on the two supplies.
+@pytest.mark.xfail(strict=True, reason="an input is shifted only where every output lies in another domain, "
+                                       "so a cell that shifts both ways is written as no level shifter")
+@pytest.mark.parametrize("inputs", [[("A", "VDD12"), ("B", "VDD33")], [("B", "VDD33"), ("A", "VDD12")]],
+                         ids=["up_first", "down_first"])
+def test_cell_shifting_both_ways_is_HL_LH(inputs):
+    cell = shifter(inputs, [("Y", "VDD33", "A"), ("Z", "VDD12", "B")])
+    assert sorted(characterize.shifted_inputs(cell)) == ["A", "B"]
+    assert characterize.shift_type(cell, TYPICAL) == "HL_LH"
+    written = written_cell(cell)
+    assert written.attributes.get("level_shifter_type") == "HL_LH"
+    assert sorted(data_pins(written)) == ["A", "B"]
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([("A", "VDD33")], [("Y", "VDD33", "!A")]),
+    ([("A", "VDD12")], [("Y", "VDD12", "!A")]),
+    ([("A", "VDD12"), ("B", "VDD33")], [("Y", "VDD12", "!A"), ("Z", "VDD33", "!B")]),
+], ids=["VDD33", "VDD12", "each_in_its_domain"])
+def test_cell_without_a_shift_has_no_level_shifter_attributes(inputs, outputs):
+    cell = shifter(inputs, outputs)
+    assert characterize.shifted_inputs(cell) == []
+    written = written_cell(cell)
+    assert not {"is_level_shifter", "level_shifter_type"} & set(written.attributes)
+    assert data_pins(written) == []
+
+
+def test_domain_without_a_voltage_fails():
+    cell = shifter([("A", "VDD50")], [("Y", "VDD33", "A")])
+    with pytest.raises((KeyError, CharacterizeError)):
+        characterize.shift_type(cell, TYPICAL)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_committed_library_marks_LSUP_X1_alone(corner):
+    library = liberty.read(ROOT / "views" / "lib" / f"nuxio_{corner}.lib")
+    shifter_cell = library.one("cell", "LSUP_X1")
+    assert shifter_cell.attributes["is_level_shifter"] == "true"
+    assert shifter_cell.attributes["level_shifter_type"] == "LH"
+    assert [pin.args[0] for pin in shifter_cell.all("pin")] == ["A", "Y"]
+    assert data_pins(shifter_cell) == ["A"]
+    assert characterize.shift_type(cdl.read("LSUP_X1"), spice.corners()[corner]) == "LH"
+    others = [group for group in library.all("cell") if group.args[0] != "LSUP_X1"]
+    assert others
+    for group in others:
+        assert "is_level_shifter" not in group.attributes and not data_pins(group), group.args[0]

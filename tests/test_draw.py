@@ -339,3 +339,339 @@ def test_diagonal_neighbours_across_both_flips(placements):
     assert len(diagonal) == 8 * len(DRAWN) ** 2
     dirty = {name: sorted(found[name]) for name in diagonal if found[name]}
     assert not dirty, "\n".join(f"{name}: {', '.join(rules)}" for name, rules in sorted(dirty.items()))
+
+
+# CHAIN
+
+CHAIN_EDGES = {"nmos": 0.5, "pmos": 4.4}  # Activ bottom of an NMOS chain, Activ top of a PMOS chain
+
+
+def chain(kind, widths, contacted=None):
+    """A chain of minimum-length gates of the given widths in a lone cell; returns the cell."""
+    cell = Cell("NXCHAIN", 8)
+    length = cell.minimum_length(kind)
+    cell.chain(kind, 0.5, CHAIN_EDGES[kind], [(length, width) for width in widths], contacted)
+    return cell
+
+
+def dbu_region(cell, box):
+    return db.Region(db.Box(cell.units(box.left), cell.units(box.bottom), cell.units(box.right),
+                            cell.units(box.top)))
+
+
+def poly_boxes(cell):
+    """GatPoly pieces from left to right, in um."""
+    return sorted((um_box(polygon.bbox()) for polygon in region(cell, "GatPoly").merged().each()),
+                  key=lambda box: box.left)
+
+
+@pytest.mark.parametrize("widths", [(1.0, 0.995), (0.995, 1.0)])
+def test_series_join_of_unequal_widths_fails(widths):
+    with pytest.raises(DrawError, match="series gates of widths"):
+        chain("nmos", widths, [True, False, True])
+
+
+@pytest.mark.parametrize("contacted", [[False, True, True], [True, True, False]], ids=["first", "last"])
+def test_uncontacted_chain_end_fails(contacted):
+    with pytest.raises(DrawError, match="contacted at both ends"):
+        chain("nmos", (1.0, 1.0), contacted)
+
+
+@pytest.mark.parametrize("contacted", [
+    [True, True],
+    [True, True, True, True],
+    pytest.param([], marks=pytest.mark.xfail(
+        strict=True, reason="an empty contacted list is taken as every diffusion contacted")),
+], ids=["short", "long", "empty"])
+def test_contacted_list_of_the_wrong_length_fails(contacted):
+    with pytest.raises(DrawError, match="needs 3 diffusions"):
+        chain("nmos", (1.0, 1.0), contacted)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_series_gates_stand_exactly_the_series_space_apart(kind):
+    rules = table()
+    cell = chain(kind, (0.8, 0.8), [True, False, True])
+    first, second = poly_boxes(cell)
+    assert round(second.left - first.right, 4) == max(rules["Gat.b1"], rules["Act.c"])
+    assert region(cell, "Activ").merged().count() == 1
+
+
+# The part of the Activ that only the taller gate reaches must keep Gat.d from the shorter gate's poly.
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("widths", [(1.0, 0.5), (0.5, 1.0)], ids=["taller_first", "shorter_first"])
+def test_stepped_join_keeps_Gat_d_from_the_shorter_gate(kind, widths):
+    rules = table()
+    cell = chain(kind, widths)
+    tall, short = max(widths), min(widths)
+    edge = CHAIN_EDGES[kind]
+    if kind == "nmos":
+        rows = Box(0, round(edge + short, 4), cell.width, round(edge + tall, 4))
+    else:
+        rows = Box(0, round(edge - tall, 4), cell.width, round(edge - short, 4))
+    step = um_box((region(cell, "Activ") & dbu_region(cell, rows)).bbox())
+    gates = poly_boxes(cell)
+    shorter = gates[widths.index(short)]
+    gap = shorter.left - step.right if widths[0] > widths[1] else step.left - shorter.right
+    assert round(gap, 4) == rules["Gat.d"]
+    diffusion = rules["Cnt.f"] + rules["Cnt.a"] + max(rules["Cnt.f"], rules["Cnt.c"] + rules["Gat.d"])
+    assert round(gates[1].left - gates[0].right, 4) == round(diffusion, 4)
+    assert region(cell, "Activ").merged().count() == 1
+
+
+# THIN DEVICES
+
+@pytest.mark.parametrize("kind, rule", [("nmos", "Gat.a1"), ("pmos", "Gat.a2")])
+def test_thin_device_at_and_below_its_minimum_length(kind, rule):
+    rules = table()
+    Cell("NXTEST", 4).mos(kind, 0.96, 1.0, 0.5, length=rules[rule], thin=True)
+    with pytest.raises(DrawError, match="below the kit minimum"):
+        Cell("NXTEST", 4).mos(kind, 0.96, 1.0, 0.5, length=round(rules[rule] - rules.grid, 4), thin=True)
+
+
+# VDD12 ISLAND
+
+ISLAND_LEFT = 2.0
+ISLAND_WIDTHS = (0.3, 0.6)  # thin PMOS and thin NMOS
+
+
+def island_cell(keep_from=(), pmos_width=ISLAND_WIDTHS[0], rules=None):
+    cell = Cell("NXISLAND", 16)
+    if rules is not None:
+        cell.rules = rules
+    cell.frame(nwell=False)
+    island = cell.island(ISLAND_LEFT, pmos_width, ISLAND_WIDTHS[1], list(keep_from))
+    return cell, island
+
+
+def island_outline():
+    return Cell("NXISLAND", 16).island_layout(ISLAND_LEFT, *ISLAND_WIDTHS)["nwell"]
+
+
+def clear_of(outline, direction, dx, dy):
+    """A 1 um square dx and dy clear of outline; direction is (-1, 0 or 1) across and up, 0 keeps it level."""
+    def span(low, high, step, gap):
+        if step > 0:
+            return round(high + gap, 4), round(high + gap + 1, 4)
+        if step < 0:
+            return round(low - gap - 1, 4), round(low - gap, 4)
+        return low, high
+
+    left, right = span(outline.left, outline.right, direction[0], dx)
+    bottom, top = span(outline.bottom, outline.top, direction[1], dy)
+    return Box(left, bottom, right, top)
+
+
+@pytest.mark.parametrize("direction", [(-1, 0), (1, 0), (0, -1), (0, 1)], ids=["left", "right", "below", "above"])
+def test_island_at_and_one_step_inside_NW_b1_from_a_VDD33_well(direction):
+    rules = table()
+    gap = rules["NW.b1"]
+    island_cell([clear_of(island_outline(), direction, gap, gap)])
+    nearer = round(gap - rules.grid, 4)
+    with pytest.raises(DrawError, match="NW.b1 asks"):
+        island_cell([clear_of(island_outline(), direction, nearer, nearer)])
+
+
+# At a corner 1.275 um across and up lies 1.803 um away and 1.27 um lies 1.796 um away, while either
+# offset alone is well inside NW.b1.
+@pytest.mark.parametrize("direction", [(-1, -1), (-1, 1), (1, -1), (1, 1)])
+def test_island_measures_NW_b1_diagonally_at_a_corner(direction):
+    rules = table()
+    outside = rules.snap_up(rules["NW.b1"] / 2 ** 0.5)
+    inside = round(outside - rules.grid, 4)
+    assert (2 * outside ** 2) ** 0.5 >= rules["NW.b1"] > (2 * inside ** 2) ** 0.5
+    island_cell([clear_of(island_outline(), direction, outside, outside)])
+    with pytest.raises(DrawError, match="NW.b1 asks"):
+        island_cell([clear_of(island_outline(), direction, inside, inside)])
+
+
+def test_island_bottom_keeps_half_NW_b1_from_VSS():
+    rules = table()
+    cell, island = island_cell()
+    well = um_box(region(cell, "NWell").bbox())
+    assert round(well.bottom, 4) == rules["NW.b1"] / 2
+    flipped = Box(well.left, -well.top, well.right, -well.bottom)
+    assert cell.nwell_distance(well, flipped) == pytest.approx(rules["NW.b1"])
+    assert round(island.nmos.activ.bottom - well.top, 4) == rules["NW.d"]
+
+
+def test_island_top_at_and_past_NW_b1_from_the_flipped_band():
+    rules = table()
+    template = rules.template
+    limit = round(template["height"] - template["nwell_extension"] - rules["NW.b1"], 4)
+    width = round(ISLAND_WIDTHS[0] + limit - island_outline().top, 4)
+    assert island_cell(pmos_width=width)[1].nwell.top == limit
+    with pytest.raises(DrawError, match="flipped row's band"):
+        island_cell(pmos_width=round(width + rules.grid, 4))
+
+
+def test_oxide_opening_keeps_TGO_b_and_TGO_d_from_the_thin_devices():
+    rules = table()
+    cell, _ = island_cell()
+    oxide = region(cell, "ThickGateOx")
+    opening = um_box((db.Region(oxide.bbox()) - oxide).bbox())
+    activ = um_box(region(cell, "Activ").bbox())
+    gates = um_box((region(cell, "GatPoly") & region(cell, "Activ")).bbox())
+    assert round(activ.left - opening.left, 4) == rules["TGO.b"]
+    assert round(opening.right - activ.right, 4) == rules["TGO.b"]
+    assert round(activ.bottom - opening.bottom, 4) == rules["TGO.b"]
+    # above the thin NMOS the gate binds
+    assert round(opening.top - gates.top, 4) == rules["TGO.d"]
+    assert round(opening.top - activ.top, 4) >= rules["TGO.b"]
+    assert round(gates.bottom - opening.bottom, 4) >= rules["TGO.d"]
+    assert round(opening.bottom, 4) >= rules["TGO.f"]
+
+
+def changed_rules(name, value):
+    """A fresh rule table with one value changed."""
+    rules = type(table())(table().path)
+    rules.entries = dict(rules.entries, **{name: dict(rules.entries[name], value=value)})
+    return rules
+
+
+# The kit values leave slack here (0.87 um of oxide below the opening, 0.132 um2 of tie), so the checks
+# are reached through a table moved to the drawn value.
+@pytest.mark.parametrize("rule, past, message", [("TGO.f", 0.005, "TGO.f asks"), ("Act.d", 0.0005, "Act.d")])
+def test_island_at_and_past_the_oxide_width_and_tie_area(rule, past, message):
+    _, island = island_cell()
+    tie = Cell("NXISLAND", 16).island_layout(ISLAND_LEFT, *ISLAND_WIDTHS)["tie"]
+    drawn = island.hole.bottom if rule == "TGO.f" else round(tie.width * tie.height, 6)
+    island_cell(rules=changed_rules(rule, drawn))
+    with pytest.raises(DrawError, match=message):
+        island_cell(rules=changed_rules(rule, round(drawn + past, 6)))
+
+
+def placed_copy(cell):
+    """cell copied into another layout and placed flipped, as the placement cases do, before write()."""
+    layout = db.Layout()
+    layout.dbu = cell.layout.dbu
+    top = layout.create_cell("NXPLACED")
+    target = layout.create_cell(cell.name)
+    target.copy_tree(cell.top)
+    top.insert(db.DCellInstArray(target.cell_index(), db.DCplxTrans(1, 0, True, 0, cell.height)))
+    top.flatten(True)
+
+    def placed(name):
+        return db.Region(top.shapes(layout.layer(cell.layout.get_info(cell.layer(name)))))
+
+    return placed
+
+
+def frame_after_island():
+    cell = Cell("NXISLAND", 16)
+    cell.island(ISLAND_LEFT, *ISLAND_WIDTHS, [])
+    cell.frame(nwell=False)
+    return cell
+
+
+@pytest.mark.parametrize("build", [
+    lambda: island_cell()[0],
+    pytest.param(frame_after_island, marks=pytest.mark.xfail(
+        strict=True, reason="ThickGateOx drawn after the island is opened only by write(), so a copy placed "
+                            "before it keeps oxide over the thin gates")),
+    lambda: load_layout("LSUP_X1"),
+], ids=["frame_first", "frame_last", "LSUP_X1"])
+def test_placed_copy_holds_no_oxide_over_the_thin_gates(build):
+    cell = build()
+    placed = placed_copy(cell)
+    gates = placed("GatPoly") & placed("Activ")
+    thin = db.Region([polygon for polygon in gates.merged().each()
+                      if polygon.bbox().width() < cell.units(min(table()["Gat.a3"], table()["Gat.a4"]))])
+    assert thin.count() == 2
+    oxide = placed("ThickGateOx")
+    assert not oxide.is_empty()
+    assert (oxide & thin).is_empty()
+    assert (gates - thin - oxide).is_empty(), "a thick gate lies outside ThickGateOx"
+
+
+# LSUP_X1 SIZING
+
+def lsup():
+    spec = importlib.util.spec_from_file_location("layout_LSUP_X1", ROOT / "cells" / "LSUP_X1" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_lsup_unknown_device_fails():
+    with pytest.raises(DrawError, match="no device MN9 to size"):
+        lsup().build({"MN9": 1.0})
+
+
+# 3.0 um of channel fits no device of LSUP_X1 in its row.
+@pytest.mark.parametrize("device", [
+    "MN1",
+    pytest.param("MN2", marks=pytest.mark.xfail(
+        strict=True, reason="MN2 at 3.0 um draws, and the kit deck finds Cnt.b, Gat.b1, M1.b, NW.d1 and NW.e1 in it")),
+    "MP2", "MP4", "MN5",
+    pytest.param("MP5", marks=pytest.mark.xfail(
+        strict=True, reason="MP5 at 3.0 um draws, and the kit deck finds NW.c1, NW.f1, pSD.j and CntB rules in it")),
+    "MP0", "MN0",
+])
+def test_lsup_device_too_wide_to_fit_fails(device):
+    with pytest.raises(DrawError):
+        lsup().build({device: 3.0})
+
+
+def widest(module, device, low, high):
+    """The widest width on the grid between low (builds) and high (raises) at which device builds."""
+    grid = table().grid
+    low_steps, high_steps = round(low / grid), round(high / grid)
+    while high_steps - low_steps > 1:
+        middle = (low_steps + high_steps) // 2
+        try:
+            module.build({device: round(middle * grid, 4)})
+            low_steps = middle
+        except DrawError:
+            high_steps = middle
+    return round(low_steps * grid, 4)
+
+
+@pytest.fixture(scope="module")
+def lsup_sizes():
+    """Kit deck categories of LSUP_X1 as drawn and at the widest MN1 that builds, each beside a TAP."""
+    module = lsup()
+    width = widest(module, "MN1", module.WIDTHS["MN1"], 3.0)
+    cases = {"drawn": module.build(), "widest_MN1": module.build({"MN1": width})}
+    tap = load_layout("TAP")
+
+    layout = db.Layout()
+    layout.dbu = tap.layout.dbu
+    top = layout.create_cell("NXSIZES")
+    tap_copy = layout.create_cell(tap.name)
+    tap_copy.copy_tree(tap.top)
+    outlines = {}
+    for index, (name, cell) in enumerate(cases.items()):
+        shifter = layout.create_cell(f"LSUP_X1_{name}")
+        shifter.copy_tree(cell.top)
+        left = index * 30.0
+        top.insert(db.DCellInstArray(tap_copy.cell_index(), db.DCplxTrans(1, 0, False, left - tap.width, 0)))
+        top.insert(db.DCellInstArray(shifter.cell_index(), db.DCplxTrans(1, 0, False, left, 0)))
+        outlines[name] = db.DBox(left - tap.width, 0, left + cell.width, cell.height).enlarged(0.5, 0.5)
+    top.flatten(True)
+
+    folder = ROOT / "build" / "tests"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix="lsup_sizes_", dir=folder))
+    layout.write(str(run_dir / "sizes.gds"))
+    report, _ = run_drc(run_dir / "sizes.gds", run_dir)
+    _, markers = read_report(report)
+    found = {name: set() for name in cases}
+    for category, _, values in markers:
+        box = marker_box(values)
+        owners = [name for name, outline in outlines.items() if outline.contains(box.p1) and outline.contains(box.p2)]
+        if len(owners) != 1:
+            pytest.fail(f"marker {category} at {box} lies in no single case")
+        found[owners[0]].add(category)
+    return width, found
+
+
+def test_lsup_as_drawn_is_clean_beside_a_tap(lsup_sizes):
+    assert lsup_sizes[1]["drawn"] == set()
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="MN1 at 2.685 um builds, and the kit deck finds M1.c1 and NW.d1 in it")
+def test_widest_MN1_that_builds_is_clean_beside_a_tap(lsup_sizes):
+    width, found = lsup_sizes
+    assert found["widest_MN1"] == set(), f"MN1 at {width} um: {', '.join(sorted(found['widest_MN1']))}"
