@@ -436,10 +436,7 @@ def test_shift_type_at_and_past_equal_domain_voltages(vdd12, kind):
     assert characterize.shift_type(cell, corner) == kind
 
 
-# Y takes A up to VDD33 and Z takes B down to VDD12. Every input shares its domain with one of the
-# outputs, so the HL_LH branch is never reached by a cell on the two supplies.
-@pytest.mark.xfail(strict=True, reason="an input is shifted only where every output lies in another domain, "
-                                       "so a cell that shifts both ways is written as no level shifter")
+# Y takes A up to VDD33 and Z takes B down to VDD12.
 @pytest.mark.parametrize("inputs", [[("A", "VDD12"), ("B", "VDD33")], [("B", "VDD33"), ("A", "VDD12")]],
                          ids=["up_first", "down_first"])
 def test_cell_shifting_both_ways_is_HL_LH(inputs):

@@ -380,8 +380,7 @@ def test_uncontacted_chain_end_fails(contacted):
 @pytest.mark.parametrize("contacted", [
     [True, True],
     [True, True, True, True],
-    pytest.param([], marks=pytest.mark.xfail(
-        strict=True, reason="an empty contacted list is taken as every diffusion contacted")),
+    [],
 ], ids=["short", "long", "empty"])
 def test_contacted_list_of_the_wrong_length_fails(contacted):
     with pytest.raises(DrawError, match="needs 3 diffusions"):
@@ -566,9 +565,7 @@ def frame_after_island():
 
 @pytest.mark.parametrize("build", [
     lambda: island_cell()[0],
-    pytest.param(frame_after_island, marks=pytest.mark.xfail(
-        strict=True, reason="ThickGateOx drawn after the island is opened only by write(), so a copy placed "
-                            "before it keeps oxide over the thin gates")),
+    frame_after_island,
     lambda: load_layout("LSUP_X1"),
 ], ids=["frame_first", "frame_last", "LSUP_X1"])
 def test_placed_copy_holds_no_oxide_over_the_thin_gates(build):
@@ -600,13 +597,7 @@ def test_lsup_unknown_device_fails():
 
 # 3.0 um of channel fits no device of LSUP_X1 in its row.
 @pytest.mark.parametrize("device", [
-    "MN1",
-    pytest.param("MN2", marks=pytest.mark.xfail(
-        strict=True, reason="MN2 at 3.0 um draws, and the kit deck finds Cnt.b, Gat.b1, M1.b, NW.d1 and NW.e1 in it")),
-    "MP2", "MP4", "MN5",
-    pytest.param("MP5", marks=pytest.mark.xfail(
-        strict=True, reason="MP5 at 3.0 um draws, and the kit deck finds NW.c1, NW.f1, pSD.j and CntB rules in it")),
-    "MP0", "MN0",
+    "MN1", "MN2", "MP2", "MP4", "MN5", "MP5", "MP0", "MN0",
 ])
 def test_lsup_device_too_wide_to_fit_fails(device):
     with pytest.raises(DrawError):
@@ -670,8 +661,6 @@ def test_lsup_as_drawn_is_clean_beside_a_tap(lsup_sizes):
     assert lsup_sizes[1]["drawn"] == set()
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="MN1 at 2.685 um builds, and the kit deck finds M1.c1 and NW.d1 in it")
 def test_widest_MN1_that_builds_is_clean_beside_a_tap(lsup_sizes):
     width, found = lsup_sizes
     assert found["widest_MN1"] == set(), f"MN1 at {width} um: {', '.join(sorted(found['widest_MN1']))}"
