@@ -5,13 +5,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nuxio import cdl, characterize, energy, function, leakage, liberty, spice
+from nuxio import cdl, characterize, energy, flip, function, leakage, liberty, spice
 
 ROOT = spice.ROOT
 LIBRARIES = ROOT / "views" / "lib"
 EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "views" / "lef"
 CORNERS = ("typ", "slow")
+FLIP_CORNERS = ("typ", "slow", "cold", "skew")
 LEAKAGE_CORNER = "fast"
 KIT_INVERTER = energy.KIT_INV.cell
 
@@ -77,6 +78,21 @@ def leakage_rows(name, libraries):
     return rows
 
 
+def flip_figures(cells, corners, workers, extracted, folder):
+    """Flip bench delays of each level shifter at each corner of its delay rows."""
+    jobs = []
+    for name in cells:
+        cell = cdl.read(name)
+        if not characterize.shifted_inputs(cell):
+            continue
+        netlists = energy.extracted_netlists(name, extracted)
+        for corner in corners:
+            jobs.append(((name, corner.name), (name, corner, netlists, Path(folder) / name / corner.name)))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {key: pool.submit(flip.measure, *job) for key, job in jobs}
+        return {key: future.result() for key, future in futures.items()}
+
+
 def energy_figures(cells, corners, workers, extracted, folder):
     """Energy bench figures of each logic cell at each corner, beside the kit's cells."""
     jobs = []
@@ -94,7 +110,7 @@ def energy_figures(cells, corners, workers, extracted, folder):
 
 # PAGES
 
-def cell_page(name, libraries, energies, leak, devices, run):
+def cell_page(name, libraries, energies, leak, devices, run, flips=None):
     cell = cdl.read(name)
     typical = libraries["typ"].one("cell", name)
     width, height = size_of(name)
@@ -130,6 +146,17 @@ def cell_page(name, libraries, energies, leak, devices, run):
             lines.append(f"| {arc} | {corner_name} | " + " | ".join(fixed(value) for value in values) + " |")
 
         driver = energy.driver_of(name).cell
+        shifted = [(corner_name, flips[(name, corner_name)]) for corner_name in FLIP_CORNERS
+                   if flips and (name, corner_name) in flips]
+        if shifted:
+            lines += ["", "## Flip", "",
+                      f"The flip bench drives the input with {driver} on its own supply and loads the output with "
+                      f"{load * 1000:g} fF. A delay printed as the bench's window ({flip.WINDOW_NS:g} ns) is a lower "
+                      "bound: the output did not cross within it.", "",
+                      "| corner | rise delay (ns) | fall delay (ns) |", "|---|---|---|"]
+            for corner_name, (figures, _) in shifted:
+                lines.append(f"| {corner_name} | {fixed(figures['delay_rise_ns'])} | {fixed(figures['delay_fall_ns'])} |")
+
         lines += ["", "## Energy", "",
                   f"Energy per transition drawn from each supply pin, with the input driven by {driver} on its own "
                   f"supply and {load * 1000:g} fF on the output. The kit's {KIT_INVERTER} runs in the same bench on "
@@ -168,8 +195,9 @@ def energy_page(cells, energies, libraries, run):
              f"load, driven by {KIT_INVERTER}. The LevelUp figures come from the kit's schematic netlist, without "
              "wiring capacitance, because `signoff extract` finds no schematic for an I/O cell.", "",
              "| cell | corner | load (fF) | delay rise / fall (ns) | VDD33 (fJ) | VDD12 (fJ) | driver (fJ) | "
-             f"{KIT_INVERTER}, VDD12 (fJ) | sg13g2_LevelUp, VDD33 / VDD12 (fJ) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"{KIT_INVERTER}, VDD12 (fJ) | sg13g2_LevelUp, VDD33 / VDD12 (fJ) | "
+             "sg13g2_LevelUp, delay rise / fall (ns) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name in cells:
         for corner_name in CORNERS:
             if (name, corner_name) not in energies:
@@ -181,7 +209,8 @@ def energy_page(cells, energies, libraries, run):
                 f"{fixed(figures['delay_rise_ns'])} / {fixed(figures['delay_fall_ns'])} | "
                 f"{fixed(figures['vdd33_fj'], 1)} | {vdd12} | {fixed(figures['driver_fj'], 1)} | "
                 f"{fixed(figures['kit_inv_vdd12_fj'], 1)} | {fixed(figures['kit_levelup_vdd33_fj'], 1)} / "
-                f"{fixed(figures['kit_levelup_vdd12_fj'], 1)} |")
+                f"{fixed(figures['kit_levelup_vdd12_fj'], 1)} | {fixed(figures['kit_levelup_delay_rise_ns'])} / "
+                f"{fixed(figures['kit_levelup_delay_fall_ns'])} |")
     lines += ["", f"The figures were made by `make datasheets` on {run}."]
     return "\n".join(lines) + "\n"
 
@@ -202,13 +231,15 @@ def main(argv=None):
         libraries = {name: liberty.read(LIBRARIES / f"nuxio_{name}.lib") for name in CORNERS}
         energies = energy_figures(args.cells, [table[name] for name in CORNERS], args.workers,
                                   args.extracted, args.runs)
+        flips = flip_figures(args.cells, [table[name] for name in FLIP_CORNERS], args.workers,
+                             args.extracted, Path(args.runs) / "flip")
         netlists = {name: characterize.netlist_of(name, args.extracted)[0] for name in args.cells}
         leak = {name: sum(currents.values()) for name, (_, currents) in
                 leakage.measure(args.cells, table[LEAKAGE_CORNER], "\n".join(netlists.values()),
                                 Path(args.runs) / "leakage", workers=args.workers).items()}
         devices = {name: len(re.findall(r"(?im)^[xm]\S*\s", text)) for name, text in netlists.items()}
-        pages = {Path(args.out) / "datasheets" / f"{name}.md": cell_page(name, libraries, energies, leak, devices, run)
-                 for name in args.cells}
+        pages = {Path(args.out) / "datasheets" / f"{name}.md":
+                 cell_page(name, libraries, energies, leak, devices, run, flips) for name in args.cells}
         pages[Path(args.out) / "energy.md"] = energy_page(args.cells, energies, libraries, run)
     except (DatasheetError, characterize.CharacterizeError, cdl.CdlError, liberty.LibertyError,
             spice.SpiceError) as error:

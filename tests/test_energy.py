@@ -14,18 +14,25 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+\.\d+)$")
 
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
-    """Extracted INV_X1 and sg13g2_inv_1, written by signoff into a folder of the test's own."""
-    if not (ROOT / "build" / "gds" / "INV_X1.gds").is_file():
-        pytest.fail("build/gds/INV_X1.gds is missing; make gds builds it")
+    """Extracted INV_X1, LSUP_X1 and sg13g2_inv_1, written by signoff into a folder of the test's own."""
+    for cell in ("INV_X1", "LSUP_X1"):
+        if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
+            pytest.fail(f"build/gds/{cell}.gds is missing; make gds builds it")
     folder = tmp_path_factory.mktemp("energy_extract")
-    done = subprocess.run(["signoff", "extract", "signoff/nuxio.toml", "INV_X1", "sg13g2_inv_1",
+    done = subprocess.run(["signoff", "extract", "signoff/nuxio.toml", "INV_X1", "LSUP_X1", "sg13g2_inv_1",
                            "--out", str(folder / "logs"), "--to", str(folder / "extracted")],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in ("INV_X1", "sg13g2_inv_1")}
+    assert (folder / "extracted" / "LSUP_X1.spice").is_file(), "signoff extract wrote no LSUP_X1.spice"
     for path in paths.values():
         assert path.is_file(), f"signoff extract wrote no {path.name}"
     return paths
+
+
+@pytest.fixture(scope="session")
+def shifter(extracted):
+    return next(iter(extracted.values())).parent / "LSUP_X1.spice"
 
 
 @pytest.fixture(scope="session")
@@ -253,6 +260,31 @@ def test_rising_energy_grows_by_the_load_c_v_squared(tmp_path, typ, extracted):
     for found in (small, large):
         assert abs(found["vdd33_fall_fj"]) < 0.05 * expected
     assert large["driver_fj"] == pytest.approx(small["driver_fj"], rel=0.01)
+
+
+def test_vdd12_energy_of_the_kit_inverter_grows_by_the_load_c_v_squared(tmp_path, typ, extracted):
+    """The kit inverter on VDD12 draws 30 fF x VDD12^2 more on its rising output into a 30 fF larger load."""
+    netlists = [extracted["sg13g2_inv_1"]]
+    small = energy.measure_kit(typ, netlists, tmp_path / "small", 10)
+    large = energy.measure_kit(typ, netlists, tmp_path / "large", 40)
+    expected = 30 * typ.vdd12 ** 2
+    assert large["kit_inv_vdd12_rise_fj"] - small["kit_inv_vdd12_rise_fj"] == pytest.approx(expected, rel=0.05)
+    assert abs(large["kit_inv_vdd12_fall_fj"] - small["kit_inv_vdd12_fall_fj"]) < 0.05 * expected
+
+
+def test_two_supply_cell_puts_its_load_on_vdd33_only(tmp_path, typ, extracted, shifter):
+    """LSUP_X1 draws the larger load's C V^2 from VDD33 on its rising output, and nothing more from VDD12.
+
+    A supply swapped in the bench would put 30 fF x VDD33^2 (327 fJ) on VDD12 and leave VDD33 flat.
+    """
+    netlists = [shifter, extracted["sg13g2_inv_1"]]
+    small = energy.measure("LSUP_X1", typ, netlists, tmp_path / "small", load_ff=10)
+    large = energy.measure("LSUP_X1", typ, netlists, tmp_path / "large", load_ff=40)
+    expected = 30 * typ.vdd33 ** 2
+    assert large["vdd33_rise_fj"] - small["vdd33_rise_fj"] == pytest.approx(expected, rel=0.05)
+    assert abs(large["vdd33_fall_fj"] - small["vdd33_fall_fj"]) < 0.05 * expected
+    for edge in ("rise", "fall"):
+        assert abs(large[f"vdd12_{edge}_fj"] - small[f"vdd12_{edge}_fj"]) < 0.01 * expected
 
 
 # COMMAND BENCH UNDER SIGNOFF

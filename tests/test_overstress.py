@@ -329,8 +329,8 @@ def test_level_up_shifter_with_one_thin_oxide_device_fails(device):
 
 def test_command_on_the_level_up_shifter_with_a_thin_oxide_device_fails(capsys, tmp_path):
     (tmp_path / "LSUP_X1").mkdir()
-    (tmp_path / "LSUP_X1" / "LSUP_X1.cdl").write_text(thinned("MP2"))
+    (tmp_path / "LSUP_X1" / "LSUP_X1.cdl").write_text(thinned("MP1"))
     code, out = command(capsys, "--cdl-dir", str(tmp_path), "--extracted", str(tmp_path), "LSUP_X1")
     assert code == 1
     assert "LSUP_X1 cdl: 10 transistors, 6 nets above 1.32 V, fail" in out.out
-    assert "  MP2 sg13_lv_pmos drain XB at 3.6 V" in out.out
+    assert "  MP1 sg13_lv_pmos drain XB at 3.6 V" in out.out
