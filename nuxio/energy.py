@@ -159,7 +159,7 @@ def domain_volts(corner):
     return {"VDD33": corner.vdd33, "VDD12": corner.vdd12}
 
 
-def deck(dut, driver, corner, includes, netlist_text, load_ff):
+def deck(dut, driver, corner, includes, netlist_text, load_ff, half_period_ns=HALF_PERIOD_NS):
     volts = domain_volts(corner)
     switching = dut.switching
     input_volts = volts[dut.inputs[switching]]
@@ -167,9 +167,9 @@ def deck(dut, driver, corner, includes, netlist_text, load_ff):
     driver_volts = volts[driver.output_domain]
 
     first = FIRST_EDGE_NS
-    second = FIRST_EDGE_NS + HALF_PERIOD_NS
+    second = FIRST_EDGE_NS + half_period_ns
     windows = {"first": (first - LEAD_NS, second - LEAD_NS),
-               "second": (second - LEAD_NS, second + HALF_PERIOD_NS - LEAD_NS)}
+               "second": (second - LEAD_NS, second + half_period_ns - LEAD_NS)}
     stop = windows["second"][1]
     ramp = (f"pwl(0 0 {first:g}n 0 {first + EDGE_NS:g}n {driver_volts:g} "
             f"{second:g}n {driver_volts:g} {second + EDGE_NS:g}n 0)")
