@@ -8,7 +8,8 @@ from nuxio import cdl, energy, function, spice
 ROOT = spice.ROOT
 WINDOW_NS = 20.0     # a weak core flips in several ns or never
 EDGES = {"first": 0, "second": 1}  # level of the switching input in each window, behind the inverting driver
-MEASURE_FAILED = re.compile(r"^\s*Error:\s*measure\s+(\w+)\s+\w+\(TARG\)", re.IGNORECASE)  # the output never crossed
+MEASURE_FAILED = re.compile(r"^\s*Error:\s*measure\s+(\w+)\s+\w+\(TARG\)", re.IGNORECASE)  # target never crossed
+OTHER_FAILURE = re.compile(r"could not find a valid modelname", re.IGNORECASE)
 
 
 class FlipError(spice.SpiceError):
@@ -47,6 +48,8 @@ def run(text, folder, expected, spiceinit=None):
             raise
         output = log.read_text()
         errors = [line for line in output.splitlines() if re.match(r"^\s*Error\b", line, re.IGNORECASE)]
+        if not errors or OTHER_FAILURE.search(output):
+            raise
         delays = [name for name in expected if name.startswith("delay_")]
         for line in errors:
             failed = MEASURE_FAILED.match(line)
@@ -62,7 +65,7 @@ def run(text, folder, expected, spiceinit=None):
 
 def delays(values, levels, output_volts, window_ns):
     """Delay of the rising and the falling output in ns, and a note for each window without a flip."""
-    found, notes = {}, []
+    found, notes = {"delay_rise_ns": None, "delay_fall_ns": None}, []
     for window, level in levels.items():
         edge = "rise" if level else "fall"
         delay = values[f"delay_{window}"]

@@ -197,7 +197,8 @@ def half_width(text, pulldown):
     if pulldown == "MN1":
         gate = "A"
     else:
-        inverters = {drain for _, _, drain, gate, _, model in found if model == "sg13_lv_nmos" and gate == "A"}
+        inverters = {source if drain == "VSS" else drain
+                     for _, _, drain, gate, source, model in found if model == "sg13_lv_nmos" and gate == "A"}
         if len(inverters) != 1:
             raise SizingError(f"no single lv inverter on A in the netlist ({len(inverters)} found)")
         gate = inverters.pop()

@@ -5,17 +5,17 @@
 *.PINMAX A:1.32 Y:3.6 VDD12:1.32 VDD33:3.6 VSS:0
 *.FUNCTION Y=A
 * input inverter in the VDD12 island
-MN0 AN A VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
-MP0 AN A VDD12 VDD12 sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
+MN0 AN A VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=2
+MP0 AN A VDD12 VDD12 sg13_lv_pmos m=1 w=1.1u l=0.13u ng=2
 * pull-downs
-MN1 XB A VSS VSS sg13_hv_nmos m=1 w=1.25u l=0.45u ng=1
-MN2 X AN VSS VSS sg13_hv_nmos m=1 w=1.25u l=0.45u ng=1
+MN1 XB A VSS VSS sg13_hv_nmos m=1 w=1.9u l=0.45u ng=1
+MN2 X AN VSS VSS sg13_hv_nmos m=1 w=1.9u l=0.45u ng=1
 * cross-coupled loads, each with a series device gated by its own side's input
-MP1 PB X VDD33 VDD33 sg13_hv_pmos m=1 w=0.3u l=1.0u ng=1
-MP2 XB A PB VDD33 sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
-MP3 P XB VDD33 VDD33 sg13_hv_pmos m=1 w=0.3u l=1.0u ng=1
-MP4 X AN P VDD33 sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MP1 PB X VDD33 VDD33 sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MP2 XB A PB VDD33 sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MP3 P XB VDD33 VDD33 sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MP4 X AN P VDD33 sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
 * output inverter
-MN5 Y XB VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
-MP5 Y XB VDD33 VDD33 sg13_hv_pmos m=1 w=0.96u l=0.40u ng=1
+MN5 Y XB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MP5 Y XB VDD33 VDD33 sg13_hv_pmos m=1 w=0.5u l=0.40u ng=1
 .ENDS
