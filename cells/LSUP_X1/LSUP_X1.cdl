@@ -8,11 +8,11 @@
 MN0 AN A VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MP0 AN A VDD12 VDD12 sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 * pull-downs
-MN1 XB A VSS VSS sg13_hv_nmos m=1 w=2.0u l=0.45u ng=1
+MN1 XB A VSS VSS sg13_hv_nmos m=1 w=1.8u l=0.45u ng=1
 MN2 X AN VSS VSS sg13_hv_nmos m=1 w=1.9u l=0.45u ng=1
 * XB branch: load gated by X, in series with a device gated by A
-MP1 XB X PB VDD33 sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
-MP2 PB A VDD33 VDD33 sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MP1 XB X PB VDD33 sg13_hv_pmos m=1 w=0.4u l=0.4u ng=1
+MP2 PB A VDD33 VDD33 sg13_hv_pmos m=1 w=0.4u l=0.4u ng=1
 * X branch: load gated by XB, in series with a device gated by AN
 MP3 P XB VDD33 VDD33 sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
 MP4 X AN P VDD33 sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1

@@ -9,9 +9,9 @@ from nuxio.draw import Box, Cell, DrawError  # noqa: E402
 SITES = 19
 # channel widths in um by the schematic's device names; a sizing study passes its own to build()
 WIDTHS = {
-    "MN1": 2.0,      # pull-down, gate A, drain XB
+    "MN1": 1.8,      # pull-down, gate A, drain XB
     "MN2": 1.9,      # pull-down, gate AN, drain X
-    "MP2": 0.5,      # gate A, in series with the load MP1 (gate X) on XB
+    "MP2": 0.4,      # gate A, in series with the load MP1 (gate X) on XB
     "MP4": 0.3,      # gate AN, in series with the load MP3 (gate XB) on X
     "MN5": 0.5,      # output inverter
     "MP5": 0.6,

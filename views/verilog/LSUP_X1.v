@@ -9,7 +9,7 @@ module LSUP_X1 (A, Y);
 
   // typical corner, 0.25 ns input slew, 10 fF load
   specify
-    (A => Y) = (0.474, 0.658);
+    (A => Y) = (0.479, 0.700);
   endspecify
 endmodule
 `endcelldefine
