@@ -14,7 +14,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds lef extract lib verilog views datasheets rules test pytest signoff pending review clean
+.PHONY: all gds lef extract lib verilog views datasheets sizing sizing-drawn rules test pytest signoff pending review clean
 
 all: gds lef lib verilog
 
@@ -63,6 +63,13 @@ build/extracted/sg13g2_inv_1.spice:
 # Datasheets read the committed Liberty, so run them after make views.
 datasheets: $(EXTRACTED) build/extracted/sg13g2_inv_1.spice
 	$(PYTHON) -m nuxio.datasheet --workers $(JOBS) $(CELLS)
+
+# Sizing studies of LSUP_X1: on its schematic over both cores, and on the drawn cell
+sizing: build/extracted/sg13g2_inv_1.spice
+	$(PYTHON) -m nuxio.sizing
+
+sizing-drawn: build/extracted/sg13g2_inv_1.spice
+	$(PYTHON) -m nuxio.drawn_sizing --workers $(JOBS)
 
 rules:
 	$(PYTHON) rules/transcribe.py

@@ -9,12 +9,13 @@ Every cell is drawn by its own Python script over klayout.db from one rule table
 | cell | function | supplies | sites | area | state |
 |---|---|---|---|---|---|
 | INV_X1 | Y = !A | VDD33, VSS | 3 | 7.26 um2 | drawn, LEF, Liberty, Verilog, datasheet |
+| LSUP_X1 | Y = A, from 1.2 V to 3.3 V | VDD12, VDD33, VSS | 19 | 45.96 um2 | drawn, LEF, Liberty (is_level_shifter), Verilog, datasheet; misses the typical delay and the area rows |
 | TAP | well and substrate ties | VDD33, VSS | 2 | 4.84 um2 | drawn, LEF, Liberty, Verilog, datasheet |
 | FILL1, FILL2, FILL4 | filler | VDD33, VSS | 1, 2, 4 | 2.42 to 9.68 um2 | drawn, LEF (CLASS CORE SPACER), Liberty, Verilog, datasheet |
 
-The areas are the figures of `signoff run signoff/nuxio.toml` on commit cacf5e5.
+The areas are the figures of `signoff run signoff/nuxio.toml` on commit cacf5e5, and for LSUP_X1 on commit 1532619.
 
-The other cells of the library (LSUP_X1, LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, ISOHI_X1, INV_X4, BUF_X2, NAND2_X1, TIEHI, TIELO) are not drawn yet and stand in signoff/pending.
+The other cells of the library (LSUP_X4, LSDN_X1, LSUPEN_X1, ISOLO_X1, ISOHI_X1, INV_X4, BUF_X2, NAND2_X1, TIEHI, TIELO) are not drawn yet and stand in signoff/pending.
 
 ## Row template
 
@@ -43,6 +44,20 @@ Shapes keep these distances from the cell's edges, so any two cells abut cleanly
 
 rules/sg13g2.toml gives each template distance with its derivation, and the drawing primitives refuse a shape that comes closer. The band pSD limit costs INV_X1 some PMOS width (0.96 um), because the PMOS gate must keep pSD.i1 (0.4 um) inside its pSD.
 
+### VDD12 island
+
+A cell that holds sg13_lv devices on VDD12 draws them with the island primitive of nuxio/draw.py (`Cell.island`). LSUP_X1 is the first such cell.
+
+| item | value |
+|---|---|
+| island | a VDD12 NWell with its own ntap1 and the thin PMOS, its bottom 0.9 um above the VSS edge (half of NW.b1), so the island of the row flipped across VSS, which the abutment check takes as another net, keeps NW.b1 |
+| thin NMOS | above the island, NW.d clear of it, on the thin PMOS's gate |
+| oxide opening | TGO.b around the thin Activ and TGO.d around the thin gates, with at least TGO.f of ThickGateOx left below it at the VSS edge, so no opening meets another across the row boundary |
+| VDD33 NWell | a strip along the top rail from 4.69 um, band-height stubs at both side edges that hold a neighbour's 0.44 um overhang, and the deeper parts that enclose each PMOS by NW.c1; every part keeps NW.b1 from the island, measured corner to corner as the kit's deck does |
+| VDD12 pin | a vertical Metal2 pin from a Via1 on the island's tie to a Via2 and a Metal3 landing on track 6 |
+
+The primitive refuses an island within NW.b1 of any VDD33 NWell it is given, a tie below Act.d, and an opening that leaves less than TGO.f of oxide below it.
+
 ## Characterisation
 
 nuxio/characterize.py runs ngspice, one thread per run, on the netlist that `signoff extract` writes, with the kit's models of the corner. It writes views/lib/nuxio_typ.lib (mos_tt, 3.30 V, 25 C) and views/lib/nuxio_slow.lib (mos_ss, 3.00 V, 125 C), with one voltage_map for each of VDD33, VDD12 and VSS.
@@ -62,6 +77,36 @@ A midpoint is added to an axis where straight interpolation between its neighbou
 
 TAP and the fillers have no logic. signoff judges them by the leakage bench (nuxio/leakage.py), which prints the worst-state leakage of every drawn cell. Their extracted netlists hold no device, so that figure is zero for them, and it says only that the cells add no path between the supplies.
 
+## Level-up shifter
+
+LSUP_X1 is the contention-reduced cross-coupled core of the plan: an sg13_lv inverter in the VDD12 island makes AN, sg13_hv pull-downs gated by A and AN, and in each pull-up branch a cross-coupled load in series with a PMOS gated by that side's input. Its sizes come from a study on the drawn and extracted cell, which is written up, with the schematic study and the reasons for 19 sites, in the note LSUP_X1 sizing (doc/lsup_sizing.md) (`make sizing` and `make sizing-drawn` run the two studies). Its layout script takes device widths (`python3 cells/LSUP_X1/layout.py OUT.gds --width MN1=1.6`), and the signoff configuration takes the folders of a study's layouts and schematics as [vars].
+
+Two benches of our own judge it under `signoff run`, both driving A with sg13g2_inv_1 on VDD12 and loading Y with 10 fF:
+
+| bench | command | figures | corners |
+|---|---|---|---|
+| lsup_x1_timing (flip bench) | `python3 -m nuxio.flip LSUP_X1` | delay_rise_ns, delay_fall_ns, delay_ns (the greater) | typ, slow, cold, skew |
+| lsup_x1_energy | `python3 -m nuxio.energy LSUP_X1` | vdd33_fj, vdd12_fj, driver_fj and the kit's cells beside | typ |
+
+The flip bench gives each edge a 20 ns window, because a weak core flips late or never. An output that does not cross 50 % within its window is printed as 20 ns, a lower bound, and said so on stderr, so the row fails without a crash.
+
+## Overstress check
+
+nuxio/overstress.py proves, on a cell's CDL and on its extracted netlist, that every device touching a 3.3 V net at any terminal is sg13_hv. Each port's highest voltage is the `*.PINMAX` entry of the CDL, kept apart from its domain. Every other net gets its highest voltage by propagation to a fixed point: a PMOS channel or a resistor passes the higher side's voltage, an NMOS channel at most the lower of the other side's and its gate's. A net above the highest VDD12 of the corners (1.32 V) is a 3.3 V net. A port without a value, a net left without one, an unknown device and an unparsed line fail the check.
+
+    python3 -m nuxio.overstress INV_X1 LSUP_X1
+
+It runs in `make test` on every drawn cell, and in `signoff run` as the command of a planted fault.
+
+## Planted faults
+
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project, with its build rebuilding only LSUP_X1. Both are caught on commit 1532619.
+
+| fault | patch | caught by |
+|---|---|---|
+| lsup_half_width | MN1 at 0.9 um of 1.8 um, in the CDL and the layout script | the flip bench's row at slow, cold and skew (2.34, 5.58 and 6.43 ns against 1.2 ns) |
+| lsup_lv_device | MN2, whose drain is X, drawn as sg13_lv_nmos in an oxide opening | the overstress check on the CDL and the extracted netlist |
+
 ## Set-up
 
 The machine needs the tools of the kit's flow: KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). On a fresh machine, two commands are needed.
@@ -70,7 +115,7 @@ Build the library (GDS, LEF, extracted netlists, Liberty at the typical and slow
 
     make
 
-Run the tests (rule table, rule cases against the kit's deck, drawing primitives, lone cells in the kit's deck, LEF writer, energy bench). The energy bench's tests extract INV_X1 from its GDS, so `make test` builds the GDS first:
+Run the tests (rule table, rule cases against the kit's deck, drawing primitives, placed cells in the kit's deck, LEF writer, characteriser, benches, overstress check, sizing studies). The bench and overstress tests read the extracted netlists, so `make test` builds the GDS and extracts it first:
 
     make test
 
@@ -105,9 +150,9 @@ The library is judged by the `signoff` command, which the project needs on the m
 | path | contents |
 |---|---|
 | rules/ | rule table sg13g2.toml and its transcriber |
-| nuxio/ | drawing primitives, rule table reader, LEF writer, characteriser, Liberty reader, Verilog and datasheet writers, energy and leakage benches |
+| nuxio/ | drawing primitives, rule table reader, LEF writer, characteriser, Liberty reader, Verilog and datasheet writers, energy, leakage and flip benches, overstress check, sizing studies |
 | cells/CELL/ | schematic (CDL) and layout script of one cell |
 | views/ | committed LEF, Liberty (nuxio_typ.lib, nuxio_slow.lib) and Verilog, equal to a fresh build |
-| tests/ | unit tests; tests/cases/ holds the inputs we write |
+| tests/ | unit tests; tests/cases/ holds the inputs we write, tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, limits and the pending list |
 | doc/ | design review table, CI stage times, datasheets and the energy report |

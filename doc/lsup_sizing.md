@@ -1,264 +1,58 @@
 # LSUP_X1 sizing
 
-LSUP_X1 uses the contention-reduced core. Each pull-up branch holds a cross-coupled load in series with a PMOS gated by its own side's input, so the load that fights a pull-down during a flip sees only VDD33 less VDD12 on its gate. The output inverter reads XB.
+LSUP_X1 is the contention-reduced cross-coupled core, drawn in 19 sites (9.12 um by 5.04 um, 45.96 um2). An sg13_lv inverter in a VDD12 island makes AN, the sg13_hv pull-downs MN1 (gate A) and MN2 (gate AN) pull XB and X down, and each pull-up branch holds a cross-coupled load in series with a PMOS gated by its own side's input, so the load that fights a pull-down during a flip sees only VDD33 less VDD12 on its gate. The output inverter reads XB.
 
-| device | role | W (um) | L (um) | fingers |
-|---|---|---|---|---|
-| MN0 | input inverter NMOS (sg13_lv, VDD12 island) | 0.55 | 0.13 | 2 |
-| MP0 | input inverter PMOS (sg13_lv, VDD12 island) | 1.1 | 0.13 | 2 |
-| MN1, MN2 | pull-downs of XB (gate A) and X (gate AN) | 1.9 | 0.45 | 1 |
-| MP1, MP3 | cross-coupled loads | 0.5 | 0.4 | 1 |
-| MP2, MP4 | series PMOS gated by A and AN | 0.5 | 0.4 | 1 |
-| MN5 | output NMOS | 1.0 | 0.45 | 1 |
-| MP5 | output PMOS | 0.5 | 0.40 | 1 |
+| device | role | W (um) | L (um) |
+|---|---|---|---|
+| MN0 | input inverter NMOS (sg13_lv, above the VDD12 island) | 0.6 | 0.13 |
+| MP0 | input inverter PMOS (sg13_lv, in the VDD12 island) | 0.3 | 0.13 |
+| MN1 | pull-down of XB, gate A | 1.8 | 0.45 |
+| MN2 | pull-down of X, gate AN | 1.9 | 0.45 |
+| MP2, MP1 | XB branch: MP2 (gate A) at VDD33 in series with the load MP1 (gate X) | 0.4 | 0.4 |
+| MP3, MP4 | X branch: the load MP3 (gate XB) at VDD33 in series with MP4 (gate AN) | 0.3 | 0.4 |
+| MN5, MP5 | output inverter | 0.5, 0.6 | 0.45, 0.4 |
 
-- The falling output sets the size of everything else. Y falls when XB is pulled up through MP1 and MP2 in series, and at typ this edge stays near 0.4 ns even with both devices at the strongest size the layout allows (W 0.5 um, L 0.4 um). Every PMOS of the core is therefore at that size, and the pull-downs are at their widest (1.9 um) to win the fight against those loads at the cold and skew corners.
-- The output inverter leans to its NMOS (1.0 um against 0.5 um), so it trips early on the slow rise of XB, and its small PMOS keeps the load on XB low. The rise and the fall of Y are then equal at typ (0.39 ns).
-- The sg13_lv inverter uses two fingers, because the faster rise of AN shortens the worst edge at typ from 0.43 to 0.39 ns (R128 against R131 in the tables).
-- The cell takes 153 fJ per transition from VDD33 at typ, against 391 fJ for the kit's sg13g2_LevelUp in the same bench. The rising output alone draws 199 fJ, of which 109 fJ charges the 10 fF load.
-
-These runs are on the schematic netlist. Extraction adds wiring capacitance to XB, X and Y, so the decision is confirmed on the extracted netlist of the drawn cell, with the same script (`--netlist`).
-
-## Method
-
-nuxio/sizing.py writes one CDL of LSUP_X1 for each point of a fixed grid into build/sizing/COMMIT/POINT and turns it into an ngspice netlist in which every M line calls the kit's sg13_hv or sg13_lv subcircuit. Each point is run with the kit's sg13g2_inv_1 (as `signoff extract` writes it) driving A on VDD12 and 10 fF on Y, two ngspice runs at a time:
-
-- the energy bench at typ, which gives the VDD33 energy, the VDD12 energy of the cell and that of the driver apart,
-- the flip bench at typ, slow, cold and skew, with a 20 ns window for each edge,
-- the flip bench with MN1 and then MN2 at half width (W, AD and AS halved) at slow, cold and skew.
-
-A flip that does not reach 50% of VDD33 within its window is shown as none. Each delay in the grid tables is the greater of the rise and the fall at that corner, and the margin column is the least share of its delay limit that the point leaves free over the four corners.
-
-The grid covers the contention-reduced core over pull-down W (1.3, 1.6, 1.9 um), load W (0.3, 0.5 um) and L (0.4, 0.8 um), series W (0.3, 0.5 um), the lv inverter (0.3/0.55 um on one finger, 0.55/1.1 um on two) and the output inverter (0.6/0.5, 1.0/0.5, 0.8/0.7 um). The plain core is swept over pull-down W, load W and L (0.6, 0.9, 1.2 um) and the first two output inverters, with the two-finger lv inverter. That gives 144 and 36 points.
-
-The point is chosen in this order:
-
-- It meets the VDD33 and VDD12 energy limits, and each half-width fault (MN1 and MN2) flips later than 1.2 ns, or never, at one or more of slow, cold and skew.
-- It keeps a margin of 25% on every delay limit at every corner. Where no point does, the margin falls in steps of 5% until one does.
-- A point whose VDD12 energy with the driver's also meets 15 fJ goes first.
-- The least VDD33 energy decides.
-
-## Results
-
-No point of the grid keeps 25% at typ. The best one keeps 21% (R131), and the chosen point is therefore R131 at a margin of 20%. R131 leaves 34% or more at slow, cold and skew, so typ alone limits the choice.
-
-- The cell's own VDD12 energy is 6.3 fJ. With the driver's 9.0 fJ it comes to 15.3 fJ, which is 0.3 fJ over the VDD12 limit. No point with 20% margin meets 15 fJ with the driver. At 18% R082 does (1.6 um pull-downs, 0.5/0.4 um loads and series devices, output inverter 0.6/0.5 um, 139.9 fJ, 14.1 fJ with the driver).
-- The least VDD33 energy of any point that meets every limit is 122.1 fJ (R004), at 12% margin. No point reaches the 120 fJ goal.
-- The half-width MN1 is caught at slow, cold and skew (1.64, 3.15 and 5.57 ns). The half-width MN2 is caught at cold and skew (3.09 and 7.07 ns) but not at slow, where it flips in 1.00 ns.
-- 19 points let a half-width fault flip within 1.2 ns at every corner, all of them with 1.9 um pull-downs and 0.3 um series devices, so none of them can be chosen.
-- With 0.5 um loads the plain core takes 1.1 ns or more at cold, and with 1.3 um pull-downs and L 0.6 um it never flips there (P007, P008). With 0.3 um loads it flips in time, but its best point keeps 12% margin (P026, 167.5 fJ).
-
-## Tables
-
-The tables below are written by nuxio/sizing.py into build/sizing/df929f1/tables.md. Made by `python3 -m nuxio.sizing` on commit df929f1.
-
-Chosen point R131 (r n1.9 p0.5/0.4 s0.5 lv0.55/1.1x2 o1/0.5), chosen at a margin of 20% of every delay limit. Its MN1 fault is caught at slow, cold, skew and its MN2 fault at cold, skew.
+The extracted cell, driven by sg13g2_inv_1 on VDD12 into 10 fF, gives these figures (the study on the drawn cell below, commit 1532619):
 
 | figure | typ | slow | cold | skew | limit |
 |---|---|---|---|---|---|
-| delay, Y rise (ns) | 0.39 | 0.79 | 0.71 | 0.64 | 0.5, 1.2 |
-| delay, Y fall (ns) | 0.39 | 0.70 | 0.53 | 0.46 | 0.5, 1.2 |
-| MN1 at half width, Y rise (ns) | | 1.64 | 3.15 | 5.57 | above 1.2 at one corner |
-| MN1 at half width, Y fall (ns) | | 0.65 | 0.50 | 0.44 | above 1.2 at one corner |
-| MN2 at half width, Y rise (ns) | | 0.79 | 0.70 | 0.62 | above 1.2 at one corner |
-| MN2 at half width, Y fall (ns) | | 1.00 | 3.09 | 7.07 | above 1.2 at one corner |
-| VDD33 energy, rising Y (fJ) | 198.6 | | | |  |
-| VDD33 energy, falling Y (fJ) | 108.3 | | | |  |
-| VDD33 energy per transition (fJ) | 153.4 | | | | 200 (goal 120) |
-| VDD12 energy of the cell per transition (fJ) | 6.3 | | | | 15 |
-| driver energy per transition (fJ) | 9.0 | | | |  |
-| VDD12 energy of the cell and the driver (fJ) | 15.3 | | | | 15 |
+| delay, rise / fall (ns) | 0.381 / 0.610 | 0.824 / 1.074 | 0.801 / 0.817 | 0.718 / 0.643 | 0.5 at typ, 1.2 at slow, cold and skew |
+| MN1 at half width, greater delay (ns) | | 2.339 | 5.580 | 6.425 | above 1.2 at one corner or more |
+| VDD33 energy per transition (fJ) | 164.2 | | | | 200 (goal 120) |
+| VDD12 energy of the cell per transition (fJ) | 4.4 | | | | 15 |
+| driver energy per transition (fJ) | 6.9 | | | | |
 
-| kit cell at typ | VDD33 (fJ) | VDD12 (fJ) | driver (fJ) | rise (ns) | fall (ns) |
-|---|---|---|---|---|---|
-| sg13g2_LevelUp | 390.9 | 9.4 | 16.3 | 0.61 | 0.64 |
+- The slow, cold and skew row holds with 10 % to spare, and the half-width fault fails it at all three corners.
+- The typical row is missed by 0.11 ns on the falling output. That edge runs through four stages (AN, X, XB, Y), and XB rises through MP2 and MP1 in series.
+- The VDD33 energy meets its limit and misses the 120 fJ goal. The 10 fF load's own C V^2/2 is 54 fJ of it. The kit's sg13g2_LevelUp takes 390.9 fJ in the same bench, from its schematic netlist (the energy report).
+- The cell's VDD12 energy and the driver's add up to 11.3 fJ, so the VDD12 row holds whether the driver is counted or not.
 
-### Contention-reduced core
+## Why this core in 19 sites
 
-| point | MN1, MN2 W | MP1, MP3 W/L | MP2, MP4 W | MN0/MP0 W | MN5/MP5 W | VDD33 (fJ) | VDD12 (fJ) | driver (fJ) | typ (ns) | slow (ns) | cold (ns) | skew (ns) | margin | MN1 half: slow, cold, skew (ns) | MN2 half: slow, cold, skew (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| R001 | 1.3 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 122.3 | 4.3 | 6.3 | 0.46 | 0.81 | 0.66 | 0.60 | 7% | 1.45, 2.72, 4.26 | 1.03, 2.75, 5.67 |
-| R002 | 1.3 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 135.8 | 4.3 | 6.3 | 0.45 | 0.85 | 0.77 | 0.69 | 10% | 1.72, 3.02, 4.52 | 1.02, 2.87, 6.07 |
-| R003 | 1.3 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 135.5 | 4.3 | 6.3 | 0.48 | 0.84 | 0.70 | 0.63 | 4% | 1.57, 2.90, 4.41 | 1.06, 2.99, 6.31 |
-| R004 | 1.3 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 122.1 | 4.6 | 7.2 | 0.44 | 0.77 | 0.67 | 0.61 | 12% | 1.46, 2.76, 4.37 | 1.00, 2.69, 5.62 |
-| R005 | 1.3 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 135.5 | 4.6 | 7.2 | 0.43 | 0.86 | 0.78 | 0.70 | 14% | 1.73, 3.06, 4.63 | 0.99, 2.81, 6.02 |
-| R006 | 1.3 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 135.2 | 4.6 | 7.2 | 0.45 | 0.80 | 0.71 | 0.64 | 9% | 1.58, 2.94, 4.53 | 1.03, 2.93, 6.26 |
-| R007 | 1.3 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 130.8 | 4.8 | 6.9 | 0.47 | 0.85 | 0.80 | 0.78 | 6% | 2.11, none, none | 1.53, none, none |
-| R008 | 1.3 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 144.3 | 4.8 | 6.9 | 0.46 | 0.97 | 0.92 | 0.88 | 8% | 2.42, none, none | 1.52, none, none |
-| R009 | 1.3 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 144.0 | 4.8 | 6.9 | 0.48 | 0.86 | 0.84 | 0.82 | 4% | 2.27, none, none | 1.56, none, none |
-| R010 | 1.3 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 130.4 | 5.2 | 7.8 | 0.44 | 0.85 | 0.81 | 0.79 | 12% | 2.12, none, none | 1.47, none, none |
-| R011 | 1.3 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 143.9 | 5.2 | 7.8 | 0.47 | 0.98 | 0.93 | 0.89 | 7% | 2.44, none, none | 1.46, none, none |
-| R012 | 1.3 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 143.6 | 5.2 | 7.8 | 0.45 | 0.87 | 0.85 | 0.83 | 10% | 2.28, none, none | 1.51, none, none |
-| R013 | 1.3 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 135.5 | 4.3 | 6.3 | 0.65 | 1.14 | 0.75 | 0.64 | -30% | 1.40, 2.01, 2.10 | 1.37, 1.53, 1.75 |
-| R014 | 1.3 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 150.7 | 4.3 | 6.3 | 0.64 | 1.12 | 0.78 | 0.68 | -27% | 1.69, 2.29, 2.36 | 1.36, 1.52, 1.75 |
-| R015 | 1.3 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 151.2 | 4.3 | 6.3 | 0.67 | 1.18 | 0.77 | 0.66 | -35% | 1.50, 2.17, 2.25 | 1.42, 1.58, 1.81 |
-| R016 | 1.3 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 135.4 | 4.6 | 7.2 | 0.62 | 1.10 | 0.70 | 0.61 | -25% | 1.41, 2.03, 2.13 | 1.34, 1.48, 1.71 |
-| R017 | 1.3 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 150.6 | 4.6 | 7.2 | 0.61 | 1.08 | 0.79 | 0.69 | -22% | 1.70, 2.31, 2.39 | 1.33, 1.48, 1.72 |
-| R018 | 1.3 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 151.1 | 4.6 | 7.2 | 0.65 | 1.14 | 0.72 | 0.62 | -30% | 1.51, 2.19, 2.28 | 1.39, 1.53, 1.78 |
-| R019 | 1.3 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 142.9 | 4.8 | 6.9 | 0.66 | 1.16 | 0.82 | 0.72 | -31% | 1.76, 3.80, 4.61 | 1.58, 3.57, 4.84 |
-| R020 | 1.3 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 157.9 | 4.8 | 6.9 | 0.64 | 1.15 | 0.90 | 0.80 | -28% | 2.09, 4.14, 4.88 | 1.56, 3.62, 4.97 |
-| R021 | 1.3 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 158.3 | 4.8 | 6.9 | 0.67 | 1.20 | 0.83 | 0.73 | -35% | 1.89, 4.00, 4.77 | 1.62, 3.72, 5.10 |
-| R022 | 1.3 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 142.6 | 5.1 | 7.8 | 0.63 | 1.11 | 0.78 | 0.70 | -25% | 1.77, 3.87, 4.74 | 1.54, 3.48, 4.77 |
-| R023 | 1.3 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 157.6 | 5.1 | 7.8 | 0.61 | 1.10 | 0.91 | 0.81 | -22% | 2.10, 4.21, 5.01 | 1.52, 3.54, 4.91 |
-| R024 | 1.3 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 158.1 | 5.1 | 7.8 | 0.64 | 1.15 | 0.82 | 0.74 | -29% | 1.91, 4.07, 4.90 | 1.57, 3.63, 5.03 |
-| R025 | 1.3 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 129.9 | 4.3 | 6.3 | 0.45 | 0.80 | 0.75 | 0.68 | 10% | 1.70, 8.33, 16.02 | 1.12, 11.82, none |
-| R026 | 1.3 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 143.3 | 4.3 | 6.3 | 0.45 | 0.92 | 0.85 | 0.77 | 11% | 1.97, 8.67, 16.31 | 1.10, 12.62, none |
-| R027 | 1.3 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 143.0 | 4.3 | 6.3 | 0.46 | 0.82 | 0.78 | 0.71 | 8% | 1.82, 8.53, 16.19 | 1.14, 13.24, none |
-| R028 | 1.3 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 129.7 | 4.6 | 7.2 | 0.42 | 0.81 | 0.75 | 0.68 | 15% | 1.71, 8.47, 16.51 | 1.08, 11.75, none |
-| R029 | 1.3 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 143.0 | 4.6 | 7.2 | 0.45 | 0.93 | 0.86 | 0.78 | 10% | 1.98, 8.81, 16.79 | 1.07, 12.56, none |
-| R030 | 1.3 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 142.7 | 4.6 | 7.2 | 0.43 | 0.82 | 0.79 | 0.72 | 13% | 1.83, 8.67, 16.68 | 1.11, 13.17, none |
-| R031 | 1.3 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 140.2 | 4.8 | 6.9 | 0.45 | 0.95 | 0.98 | 1.01 | 10% | 3.41, none, none | 2.98, none, none |
-| R032 | 1.3 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 153.8 | 4.8 | 6.9 | 0.50 | 1.08 | 1.10 | 1.12 | 0% | 3.77, none, none | 3.04, none, none |
-| R033 | 1.3 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 153.5 | 4.8 | 6.9 | 0.45 | 0.98 | 1.02 | 1.06 | 9% | 3.60, none, none | 3.13, none, none |
-| R034 | 1.3 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 139.7 | 5.2 | 7.8 | 0.44 | 0.96 | 0.99 | 1.03 | 12% | 3.44, none, none | 2.91, none, none |
-| R035 | 1.3 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 153.3 | 5.2 | 7.8 | 0.50 | 1.09 | 1.11 | 1.14 | -1% | 3.80, none, none | 2.98, none, none |
-| R036 | 1.3 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 153.0 | 5.2 | 7.8 | 0.44 | 0.99 | 1.03 | 1.08 | 10% | 3.64, none, none | 3.06, none, none |
-| R037 | 1.3 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 149.1 | 4.3 | 6.3 | 0.63 | 1.10 | 0.80 | 0.72 | -26% | 1.82, 3.82, 4.83 | 1.51, 3.49, 5.03 |
-| R038 | 1.3 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 163.8 | 4.3 | 6.3 | 0.61 | 1.08 | 0.93 | 0.83 | -22% | 2.14, 4.16, 5.12 | 1.48, 3.53, 5.17 |
-| R039 | 1.3 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 164.1 | 4.3 | 6.3 | 0.64 | 1.13 | 0.84 | 0.75 | -29% | 1.94, 4.02, 5.00 | 1.54, 3.66, 5.34 |
-| R040 | 1.3 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 149.0 | 4.6 | 7.2 | 0.61 | 1.06 | 0.81 | 0.72 | -21% | 1.83, 3.86, 4.92 | 1.47, 3.44, 4.99 |
-| R041 | 1.3 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 163.6 | 4.6 | 7.2 | 0.59 | 1.04 | 0.94 | 0.84 | -17% | 2.15, 4.20, 5.20 | 1.45, 3.48, 5.12 |
-| R042 | 1.3 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 164.0 | 4.6 | 7.2 | 0.62 | 1.09 | 0.84 | 0.76 | -24% | 1.96, 4.06, 5.09 | 1.50, 3.60, 5.29 |
-| R043 | 1.3 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 158.4 | 4.8 | 6.9 | 0.63 | 1.13 | 0.99 | 0.92 | -26% | 2.61, none, none | 2.05, none, none |
-| R044 | 1.3 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 172.9 | 4.8 | 6.9 | 0.61 | 1.11 | 1.13 | 1.04 | -22% | 2.96, none, none | 2.03, none, none |
-| R045 | 1.3 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 173.1 | 4.8 | 6.9 | 0.64 | 1.15 | 1.04 | 0.97 | -28% | 2.77, none, none | 2.08, none, none |
-| R046 | 1.3 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 158.1 | 5.1 | 7.8 | 0.60 | 1.08 | 1.00 | 0.93 | -20% | 2.63, none, none | 2.00, none, none |
-| R047 | 1.3 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 172.6 | 5.1 | 7.8 | 0.58 | 1.08 | 1.14 | 1.05 | -16% | 2.98, none, none | 1.97, none, none |
-| R048 | 1.3 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 172.8 | 5.1 | 7.8 | 0.61 | 1.10 | 1.05 | 0.97 | -22% | 2.79, none, none | 2.03, none, none |
-| R049 | 1.6 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 124.5 | 4.8 | 6.9 | 0.47 | 0.82 | 0.58 | 0.48 | 5% | 1.14, 1.36, 1.55 | 0.94, 1.00, 1.38 |
-| R050 | 1.6 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 137.4 | 4.8 | 6.9 | 0.46 | 0.81 | 0.64 | 0.56 | 8% | 1.36, 1.57, 1.73 | 0.93, 0.99, 1.40 |
-| R051 | 1.6 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 137.1 | 4.8 | 6.9 | 0.49 | 0.85 | 0.60 | 0.51 | 3% | 1.22, 1.47, 1.65 | 0.97, 1.03, 1.46 |
-| R052 | 1.6 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 124.2 | 5.2 | 7.8 | 0.45 | 0.77 | 0.56 | 0.49 | 11% | 1.15, 1.37, 1.57 | 0.91, 0.95, 1.33 |
-| R053 | 1.6 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 137.1 | 5.2 | 7.8 | 0.43 | 0.76 | 0.65 | 0.57 | 13% | 1.37, 1.58, 1.76 | 0.89, 0.94, 1.36 |
-| R054 | 1.6 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 136.8 | 5.2 | 7.8 | 0.46 | 0.80 | 0.58 | 0.51 | 8% | 1.23, 1.48, 1.68 | 0.93, 0.98, 1.41 |
-| R055 | 1.6 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 132.1 | 5.4 | 7.5 | 0.47 | 0.83 | 0.64 | 0.59 | 6% | 1.49, 2.94, 5.23 | 1.13, 3.16, 7.02 |
-| R056 | 1.6 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 144.8 | 5.4 | 7.5 | 0.46 | 0.82 | 0.74 | 0.67 | 9% | 1.73, 3.20, 5.45 | 1.12, 3.29, 7.45 |
-| R057 | 1.6 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 144.4 | 5.4 | 7.5 | 0.48 | 0.85 | 0.67 | 0.62 | 4% | 1.59, 3.09, 5.36 | 1.16, 3.39, 7.67 |
-| R058 | 1.6 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 131.6 | 5.7 | 8.4 | 0.44 | 0.77 | 0.65 | 0.60 | 12% | 1.50, 3.00, 5.44 | 1.08, 3.08, 6.94 |
-| R059 | 1.6 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 144.3 | 5.7 | 8.4 | 0.42 | 0.82 | 0.74 | 0.68 | 15% | 1.74, 3.26, 5.65 | 1.07, 3.20, 7.37 |
-| R060 | 1.6 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 143.9 | 5.7 | 8.4 | 0.45 | 0.79 | 0.67 | 0.62 | 11% | 1.60, 3.14, 5.56 | 1.11, 3.30, 7.59 |
-| R061 | 1.6 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 137.7 | 4.8 | 6.9 | 0.66 | 1.15 | 0.73 | 0.61 | -32% | 1.10, 1.31, 1.25 | 1.30, 1.05, 1.01 |
-| R062 | 1.6 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 152.5 | 4.8 | 6.9 | 0.65 | 1.13 | 0.72 | 0.60 | -29% | 1.32, 1.52, 1.44 | 1.28, 1.03, 0.99 |
-| R063 | 1.6 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 153.0 | 4.8 | 6.9 | 0.68 | 1.19 | 0.75 | 0.63 | -37% | 1.16, 1.41, 1.35 | 1.34, 1.07, 1.03 |
-| R064 | 1.6 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 137.6 | 5.2 | 7.8 | 0.63 | 1.10 | 0.68 | 0.58 | -26% | 1.11, 1.33, 1.27 | 1.26, 1.00, 0.97 |
-| R065 | 1.6 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 152.3 | 5.2 | 7.8 | 0.62 | 1.08 | 0.66 | 0.56 | -23% | 1.32, 1.54, 1.46 | 1.25, 0.99, 0.96 |
-| R066 | 1.6 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 152.8 | 5.2 | 7.8 | 0.66 | 1.14 | 0.70 | 0.59 | -31% | 1.17, 1.43, 1.37 | 1.30, 1.03, 1.00 |
-| R067 | 1.6 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 144.6 | 5.4 | 7.5 | 0.66 | 1.16 | 0.77 | 0.66 | -32% | 1.31, 1.79, 1.87 | 1.40, 1.46, 1.61 |
-| R068 | 1.6 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 159.0 | 5.4 | 7.5 | 0.64 | 1.14 | 0.75 | 0.64 | -29% | 1.56, 2.03, 2.08 | 1.38, 1.45, 1.60 |
-| R069 | 1.6 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 159.4 | 5.4 | 7.5 | 0.68 | 1.19 | 0.79 | 0.67 | -36% | 1.39, 1.92, 1.98 | 1.44, 1.49, 1.64 |
-| R070 | 1.6 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 144.3 | 5.7 | 8.4 | 0.63 | 1.10 | 0.71 | 0.61 | -25% | 1.32, 1.81, 1.90 | 1.36, 1.39, 1.55 |
-| R071 | 1.6 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 158.7 | 5.7 | 8.4 | 0.61 | 1.08 | 0.72 | 0.63 | -22% | 1.57, 2.05, 2.11 | 1.34, 1.38, 1.54 |
-| R072 | 1.6 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 159.1 | 5.7 | 8.4 | 0.65 | 1.14 | 0.72 | 0.62 | -29% | 1.39, 1.94, 2.02 | 1.39, 1.42, 1.59 |
-| R073 | 1.6 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 131.7 | 4.8 | 6.9 | 0.45 | 0.78 | 0.61 | 0.54 | 9% | 1.30, 1.90, 2.55 | 0.95, 1.58, 2.76 |
-| R074 | 1.6 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 144.4 | 4.8 | 6.9 | 0.44 | 0.79 | 0.70 | 0.61 | 12% | 1.52, 2.14, 2.75 | 0.94, 1.59, 2.86 |
-| R075 | 1.6 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 144.0 | 4.8 | 6.9 | 0.46 | 0.80 | 0.63 | 0.56 | 7% | 1.39, 2.03, 2.66 | 0.97, 1.66, 2.99 |
-| R076 | 1.6 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 131.4 | 5.2 | 7.8 | 0.43 | 0.74 | 0.62 | 0.54 | 15% | 1.31, 1.93, 2.60 | 0.92, 1.53, 2.72 |
-| R077 | 1.6 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 144.1 | 5.2 | 7.8 | 0.41 | 0.79 | 0.71 | 0.62 | 18% | 1.53, 2.16, 2.80 | 0.90, 1.53, 2.82 |
-| R078 | 1.6 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 143.7 | 5.2 | 7.8 | 0.44 | 0.75 | 0.64 | 0.57 | 13% | 1.40, 2.05, 2.71 | 0.94, 1.61, 2.95 |
-| R079 | 1.6 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 140.4 | 5.4 | 7.5 | 0.44 | 0.79 | 0.74 | 0.70 | 11% | 1.91, 18.08, none | 1.39, none, none |
-| R080 | 1.6 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 153.0 | 5.4 | 7.5 | 0.43 | 0.89 | 0.83 | 0.78 | 14% | 2.17, 18.39, none | 1.37, none, none |
-| R081 | 1.6 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 152.6 | 5.4 | 7.5 | 0.45 | 0.80 | 0.77 | 0.72 | 10% | 2.03, 18.26, none | 1.41, none, none |
-| R082 | 1.6 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 139.9 | 5.7 | 8.4 | 0.41 | 0.80 | 0.75 | 0.70 | 18% | 1.92, 18.61, none | 1.33, none, none |
-| R083 | 1.6 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 152.4 | 5.7 | 8.4 | 0.43 | 0.90 | 0.84 | 0.79 | 13% | 2.18, 18.91, none | 1.31, none, none |
-| R084 | 1.6 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 152.0 | 5.7 | 8.4 | 0.42 | 0.80 | 0.78 | 0.73 | 17% | 2.04, 18.78, none | 1.35, none, none |
-| R085 | 1.6 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 150.8 | 4.8 | 6.9 | 0.63 | 1.09 | 0.75 | 0.64 | -27% | 1.35, 1.83, 1.88 | 1.33, 1.41, 1.54 |
-| R086 | 1.6 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 164.8 | 4.8 | 6.9 | 0.61 | 1.07 | 0.73 | 0.64 | -23% | 1.61, 2.06, 2.09 | 1.31, 1.39, 1.53 |
-| R087 | 1.6 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 165.1 | 4.8 | 6.9 | 0.65 | 1.12 | 0.76 | 0.64 | -29% | 1.42, 1.95, 1.99 | 1.36, 1.44, 1.58 |
-| R088 | 1.6 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 150.6 | 5.2 | 7.8 | 0.60 | 1.04 | 0.69 | 0.60 | -21% | 1.36, 1.85, 1.90 | 1.30, 1.37, 1.50 |
-| R089 | 1.6 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 164.6 | 5.2 | 7.8 | 0.58 | 1.02 | 0.74 | 0.64 | -17% | 1.62, 2.08, 2.11 | 1.27, 1.34, 1.49 |
-| R090 | 1.6 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 164.9 | 5.2 | 7.8 | 0.62 | 1.07 | 0.71 | 0.61 | -24% | 1.43, 1.96, 2.01 | 1.32, 1.39, 1.54 |
-| R091 | 1.6 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 158.9 | 5.4 | 7.5 | 0.62 | 1.09 | 0.81 | 0.71 | -24% | 1.78, 3.86, 4.89 | 1.57, 3.70, 5.19 |
-| R092 | 1.6 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 172.6 | 5.4 | 7.5 | 0.60 | 1.06 | 0.86 | 0.76 | -20% | 2.07, 4.15, 5.13 | 1.54, 3.74, 5.30 |
-| R093 | 1.6 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 172.8 | 5.4 | 7.5 | 0.63 | 1.11 | 0.81 | 0.71 | -26% | 1.88, 4.02, 5.03 | 1.59, 3.84, 5.43 |
-| R094 | 1.6 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 158.6 | 5.7 | 8.4 | 0.59 | 1.04 | 0.75 | 0.67 | -18% | 1.79, 3.92, 5.03 | 1.52, 3.62, 5.12 |
-| R095 | 1.6 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 172.3 | 5.7 | 8.4 | 0.57 | 1.01 | 0.86 | 0.77 | -14% | 2.08, 4.21, 5.27 | 1.49, 3.66, 5.23 |
-| R096 | 1.6 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 172.4 | 5.7 | 8.4 | 0.60 | 1.05 | 0.78 | 0.70 | -20% | 1.90, 4.08, 5.16 | 1.54, 3.76, 5.36 |
-| R097 | 1.9 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 127.1 | 5.4 | 7.5 | 0.48 | 0.84 | 0.59 | 0.47 | 3% | 0.96, 1.00, 1.00 | 0.91, 0.76, 0.78 |
-| R098 | 1.9 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 139.7 | 5.4 | 7.5 | 0.47 | 0.82 | 0.57 | 0.48 | 6% | 1.13, 1.16, 1.15 | 0.89, 0.75, 0.77 |
-| R099 | 1.9 | 0.3/0.4 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 139.5 | 5.4 | 7.5 | 0.50 | 0.86 | 0.60 | 0.48 | 0% | 1.01, 1.08, 1.08 | 0.94, 0.78, 0.80 |
-| R100 | 1.9 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 126.8 | 5.7 | 8.4 | 0.46 | 0.79 | 0.53 | 0.43 | 9% | 0.97, 1.02, 1.02 | 0.87, 0.71, 0.74 |
-| R101 | 1.9 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 139.4 | 5.7 | 8.4 | 0.44 | 0.77 | 0.57 | 0.49 | 12% | 1.14, 1.17, 1.16 | 0.86, 0.70, 0.73 |
-| R102 | 1.9 | 0.3/0.4 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 139.1 | 5.7 | 8.4 | 0.47 | 0.81 | 0.54 | 0.44 | 6% | 1.02, 1.09, 1.09 | 0.90, 0.73, 0.76 |
-| R103 | 1.9 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 134.2 | 6.0 | 8.1 | 0.48 | 0.83 | 0.62 | 0.52 | 4% | 1.18, 1.47, 1.95 | 1.01, 1.21, 2.02 |
-| R104 | 1.9 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 146.5 | 6.0 | 8.1 | 0.46 | 0.81 | 0.63 | 0.56 | 7% | 1.38, 1.67, 2.12 | 0.99, 1.21, 2.07 |
-| R105 | 1.9 | 0.3/0.4 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 146.2 | 6.0 | 8.1 | 0.49 | 0.85 | 0.63 | 0.53 | 3% | 1.25, 1.57, 2.04 | 1.03, 1.25, 2.14 |
-| R106 | 1.9 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 133.7 | 6.3 | 9.0 | 0.44 | 0.77 | 0.56 | 0.50 | 11% | 1.19, 1.49, 2.00 | 0.96, 1.13, 1.96 |
-| R107 | 1.9 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 146.0 | 6.3 | 9.0 | 0.43 | 0.75 | 0.64 | 0.57 | 14% | 1.39, 1.68, 2.17 | 0.94, 1.13, 2.01 |
-| R108 | 1.9 | 0.3/0.4 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 145.6 | 6.3 | 9.0 | 0.45 | 0.79 | 0.57 | 0.52 | 10% | 1.26, 1.59, 2.09 | 0.98, 1.17, 2.07 |
-| R109 | 1.9 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 140.5 | 5.4 | 7.5 | 0.68 | 1.17 | 0.73 | 0.61 | -35% | 1.06, 0.99, 0.92 | 1.27, 0.91, 0.82 |
-| R110 | 1.9 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 155.0 | 5.4 | 7.5 | 0.66 | 1.15 | 0.72 | 0.59 | -32% | 1.10, 1.17, 1.08 | 1.25, 0.89, 0.80 |
-| R111 | 1.9 | 0.3/0.8 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 155.5 | 5.4 | 7.5 | 0.70 | 1.21 | 0.75 | 0.62 | -40% | 1.11, 1.07, 0.99 | 1.31, 0.92, 0.83 |
-| R112 | 1.9 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 140.3 | 5.7 | 8.4 | 0.64 | 1.12 | 0.68 | 0.57 | -29% | 1.01, 1.00, 0.93 | 1.23, 0.86, 0.78 |
-| R113 | 1.9 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 154.8 | 5.7 | 8.4 | 0.63 | 1.10 | 0.66 | 0.55 | -26% | 1.11, 1.19, 1.09 | 1.21, 0.84, 0.76 |
-| R114 | 1.9 | 0.3/0.8 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 155.4 | 5.7 | 8.4 | 0.67 | 1.16 | 0.70 | 0.58 | -33% | 1.06, 1.08, 1.00 | 1.28, 0.88, 0.80 |
-| R115 | 1.9 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 147.0 | 6.0 | 8.1 | 0.67 | 1.17 | 0.76 | 0.64 | -34% | 1.07, 1.26, 1.21 | 1.33, 1.10, 1.05 |
-| R116 | 1.9 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 161.1 | 6.0 | 8.1 | 0.65 | 1.14 | 0.74 | 0.62 | -30% | 1.26, 1.45, 1.38 | 1.31, 1.08, 1.03 |
-| R117 | 1.9 | 0.3/0.8 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 161.5 | 6.0 | 8.1 | 0.69 | 1.20 | 0.77 | 0.65 | -38% | 1.11, 1.34, 1.30 | 1.37, 1.11, 1.07 |
-| R118 | 1.9 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 146.8 | 6.3 | 9.0 | 0.63 | 1.11 | 0.69 | 0.59 | -27% | 1.08, 1.27, 1.23 | 1.29, 1.03, 1.00 |
-| R119 | 1.9 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 160.8 | 6.3 | 9.0 | 0.62 | 1.08 | 0.67 | 0.57 | -23% | 1.27, 1.46, 1.40 | 1.26, 1.01, 0.98 |
-| R120 | 1.9 | 0.3/0.8 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 161.2 | 6.3 | 9.0 | 0.65 | 1.14 | 0.71 | 0.60 | -31% | 1.12, 1.36, 1.31 | 1.32, 1.05, 1.02 |
-| R121 | 1.9 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 134.1 | 5.4 | 7.5 | 0.46 | 0.79 | 0.57 | 0.47 | 7% | 1.08, 1.21, 1.28 | 0.90, 0.88, 1.04 |
-| R122 | 1.9 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 146.5 | 5.4 | 7.5 | 0.45 | 0.77 | 0.61 | 0.52 | 11% | 1.26, 1.38, 1.43 | 0.88, 0.87, 1.03 |
-| R123 | 1.9 | 0.5/0.4 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 146.1 | 5.4 | 7.5 | 0.47 | 0.81 | 0.58 | 0.47 | 6% | 1.13, 1.29, 1.36 | 0.91, 0.90, 1.08 |
-| R124 | 1.9 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 133.8 | 5.7 | 8.4 | 0.43 | 0.74 | 0.54 | 0.47 | 13% | 1.09, 1.22, 1.30 | 0.86, 0.83, 1.00 |
-| R125 | 1.9 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 146.1 | 5.7 | 8.4 | 0.42 | 0.72 | 0.62 | 0.53 | 16% | 1.27, 1.39, 1.45 | 0.84, 0.81, 0.99 |
-| R126 | 1.9 | 0.5/0.4 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 145.7 | 5.7 | 8.4 | 0.44 | 0.76 | 0.55 | 0.48 | 12% | 1.14, 1.30, 1.38 | 0.88, 0.85, 1.04 |
-| R127 | 1.9 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 142.1 | 6.0 | 8.1 | 0.45 | 0.78 | 0.63 | 0.56 | 11% | 1.43, 2.88, 5.20 | 1.08, 3.09, 6.80 |
-| R128 | 1.9 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 154.1 | 6.0 | 8.1 | 0.43 | 0.78 | 0.70 | 0.63 | 14% | 1.63, 3.10, 5.39 | 1.06, 3.18, 7.14 |
-| R129 | 1.9 | 0.5/0.4 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 153.7 | 6.0 | 8.1 | 0.45 | 0.79 | 0.64 | 0.58 | 10% | 1.51, 3.00, 5.30 | 1.09, 3.30, 7.39 |
-| R130 | 1.9 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 141.5 | 6.3 | 9.0 | 0.41 | 0.72 | 0.63 | 0.57 | 18% | 1.44, 2.93, 5.38 | 1.02, 3.00, 6.73 |
-| **R131** | 1.9 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 153.4 | 6.3 | 9.0 | 0.39 | 0.79 | 0.71 | 0.64 | 21% | 1.64, 3.15, 5.57 | 1.00, 3.09, 7.07 |
-| R132 | 1.9 | 0.5/0.4 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 153.0 | 6.3 | 9.0 | 0.42 | 0.73 | 0.65 | 0.59 | 17% | 1.52, 3.05, 5.49 | 1.04, 3.21, 7.31 |
-| R133 | 1.9 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 0.6/0.5 | 153.1 | 5.4 | 7.5 | 0.64 | 1.10 | 0.73 | 0.62 | -28% | 1.10, 1.30, 1.24 | 1.26, 1.05, 1.01 |
-| R134 | 1.9 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 1/0.5 | 166.8 | 5.4 | 7.5 | 0.62 | 1.07 | 0.71 | 0.60 | -24% | 1.29, 1.48, 1.40 | 1.23, 1.03, 0.98 |
-| R135 | 1.9 | 0.5/0.8 | 0.3 | 0.3/0.55 x1 | 0.8/0.7 | 167.1 | 5.4 | 7.5 | 0.66 | 1.12 | 0.74 | 0.62 | -31% | 1.14, 1.38, 1.32 | 1.28, 1.06, 1.02 |
-| R136 | 1.9 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 0.6/0.5 | 152.9 | 5.7 | 8.4 | 0.61 | 1.05 | 0.68 | 0.58 | -22% | 1.10, 1.31, 1.25 | 1.22, 1.00, 0.97 |
-| R137 | 1.9 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 1/0.5 | 166.6 | 5.7 | 8.4 | 0.59 | 1.02 | 0.66 | 0.56 | -18% | 1.30, 1.50, 1.41 | 1.19, 0.98, 0.95 |
-| R138 | 1.9 | 0.5/0.8 | 0.3 | 0.55/1.1 x2 | 0.8/0.7 | 166.9 | 5.7 | 8.4 | 0.62 | 1.07 | 0.69 | 0.58 | -25% | 1.14, 1.39, 1.33 | 1.25, 1.02, 0.99 |
-| R139 | 1.9 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 0.6/0.5 | 160.7 | 6.0 | 8.1 | 0.63 | 1.08 | 0.77 | 0.65 | -25% | 1.36, 1.91, 2.05 | 1.37, 1.60, 1.83 |
-| R140 | 1.9 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 1/0.5 | 173.9 | 6.0 | 8.1 | 0.60 | 1.05 | 0.74 | 0.63 | -21% | 1.59, 2.12, 2.23 | 1.34, 1.58, 1.82 |
-| R141 | 1.9 | 0.5/0.8 | 0.5 | 0.3/0.55 x1 | 0.8/0.7 | 174.0 | 6.0 | 8.1 | 0.63 | 1.10 | 0.77 | 0.66 | -27% | 1.42, 2.01, 2.15 | 1.39, 1.63, 1.87 |
-| R142 | 1.9 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 0.6/0.5 | 160.4 | 6.3 | 9.0 | 0.59 | 1.02 | 0.70 | 0.60 | -18% | 1.37, 1.93, 2.09 | 1.32, 1.53, 1.77 |
-| R143 | 1.9 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 1/0.5 | 173.6 | 6.3 | 9.0 | 0.57 | 0.99 | 0.71 | 0.62 | -13% | 1.60, 2.14, 2.27 | 1.30, 1.51, 1.76 |
-| R144 | 1.9 | 0.5/0.8 | 0.5 | 0.55/1.1 x2 | 0.8/0.7 | 173.7 | 6.3 | 9.0 | 0.60 | 1.04 | 0.70 | 0.61 | -20% | 1.43, 2.04, 2.18 | 1.34, 1.55, 1.82 |
+The VDD12 island sets the footprint. It must keep NW.b1 (1.8 um) from every VDD33 NWell: the strip along the top rail, the band-height stubs at both side edges, the neighbours' 0.44 um overhang, and the deep parts of the strip that enclose each PMOS by NW.c1 (0.62 um). It must also keep NW.b1 from the island of an LSUP_X1 in the row flipped across VSS, which the abutment check takes as another net, so its bottom sits at 0.9 um. A thin PMOS of 0.3 um then tops the island at 1.82 um, and every PMOS of the core must stand 1.06 um or more to the side of the island, since a 0.3 um PMOS against the 0.155 um band pSD margin brings its well down to 3.565 um.
 
-### Plain core
+- The plain core needs three PMOS in the top row and fits 16 sites (38.7 um2). We drew it so on commit f1ad5a6, with 1.25 um pull-downs and 0.3 um by 0.4 um loads, which is all that 16 sites hold. It does not flip in time. The flip bench of commit 9971021 on its extracted netlist gave 0.904 ns at typ, 3.483 ns at slow, 12.918 ns at cold, and no flip within 20 ns at skew, and the energy bench on commit f1ad5a6 gave 271.3 fJ from VDD33 at typ. The schematic study below finds the same: with pull-downs that the row can hold, the plain core keeps at most 12 % margin, at 167.5 fJ.
+- The contention-reduced core needs five PMOS in the top row. With the output PMOS and the XB branch on one side of the island and the X branch on the other, it takes 19 sites.
 
-| point | MN1, MN2 W | MP1, MP3 W/L | MP2, MP4 W | MN0/MP0 W | MN5/MP5 W | VDD33 (fJ) | VDD12 (fJ) | driver (fJ) | typ (ns) | slow (ns) | cold (ns) | skew (ns) | margin | MN1 half: slow, cold, skew (ns) | MN2 half: slow, cold, skew (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| P001 | 1.3 | 0.3/0.6 |  | 0.55/1.1 x2 | 0.6/0.5 | 165.3 | 3.6 | 6.3 | 0.55 | 1.43 | 2.40 | 2.95 | -146% | none, none, none | none, none, none |
-| P002 | 1.3 | 0.3/0.6 |  | 0.55/1.1 x2 | 1/0.5 | 181.2 | 3.6 | 6.3 | 0.63 | 1.59 | 2.55 | 3.09 | -157% | none, none, none | none, none, none |
-| P003 | 1.3 | 0.3/0.9 |  | 0.55/1.1 x2 | 0.6/0.5 | 160.1 | 3.6 | 6.3 | 0.60 | 1.22 | 1.43 | 1.27 | -21% | 5.74, none, none | 6.02, none, none |
-| P004 | 1.3 | 0.3/0.9 |  | 0.55/1.1 x2 | 1/0.5 | 177.2 | 3.6 | 6.3 | 0.59 | 1.31 | 1.57 | 1.39 | -31% | 6.09, none, none | 6.08, none, none |
-| P005 | 1.3 | 0.3/1.2 |  | 0.55/1.1 x2 | 0.6/0.5 | 164.0 | 3.6 | 6.3 | 0.74 | 1.40 | 1.17 | 0.98 | -49% | 3.58, none, 12.14 | 3.49, none, 11.92 |
-| P006 | 1.3 | 0.3/1.2 |  | 0.55/1.1 x2 | 1/0.5 | 182.0 | 3.6 | 6.3 | 0.73 | 1.38 | 1.31 | 1.10 | -46% | 3.94, none, 12.45 | 3.46, none, 12.11 |
-| P007 | 1.3 | 0.5/0.6 |  | 0.55/1.1 x2 | 0.6/0.5 | 296.4 | 3.6 | 6.3 | 1.06 | 5.49 | none | none | -1567% | none, none, none | none, none, none |
-| P008 | 1.3 | 0.5/0.6 |  | 0.55/1.1 x2 | 1/0.5 | 313.4 | 3.6 | 6.3 | 1.14 | 5.58 | none | none | -1567% | none, none, none | none, none, none |
-| P009 | 1.3 | 0.5/0.9 |  | 0.55/1.1 x2 | 0.6/0.5 | 233.3 | 3.6 | 6.3 | 0.76 | 2.44 | 6.99 | 5.70 | -482% | none, none, none | none, none, none |
-| P010 | 1.3 | 0.5/0.9 |  | 0.55/1.1 x2 | 1/0.5 | 250.9 | 3.6 | 6.3 | 0.84 | 2.63 | 7.18 | 5.85 | -498% | none, none, none | none, none, none |
-| P011 | 1.3 | 0.5/1.2 |  | 0.55/1.1 x2 | 0.6/0.5 | 223.0 | 3.6 | 6.3 | 0.82 | 1.94 | 3.03 | 2.41 | -153% | none, none, none | none, none, none |
-| P012 | 1.3 | 0.5/1.2 |  | 0.55/1.1 x2 | 1/0.5 | 242.4 | 3.6 | 6.3 | 0.80 | 2.05 | 3.20 | 2.54 | -166% | none, none, none | none, none, none |
-| P013 | 1.6 | 0.3/0.6 |  | 0.55/1.1 x2 | 0.6/0.5 | 156.3 | 4.2 | 6.9 | 0.47 | 1.04 | 1.19 | 1.25 | -4% | 6.93, none, none | 8.31, none, none |
-| P014 | 1.6 | 0.3/0.6 |  | 0.55/1.1 x2 | 1/0.5 | 171.4 | 4.2 | 6.9 | 0.50 | 1.17 | 1.30 | 1.35 | -12% | 7.21, none, none | 8.53, none, none |
-| P015 | 1.6 | 0.3/0.9 |  | 0.55/1.1 x2 | 0.6/0.5 | 156.3 | 4.2 | 6.9 | 0.58 | 1.10 | 0.95 | 0.83 | -17% | 3.08, none, 14.53 | 3.00, none, 14.61 |
-| P016 | 1.6 | 0.3/0.9 |  | 0.55/1.1 x2 | 1/0.5 | 171.9 | 4.2 | 6.9 | 0.57 | 1.08 | 1.06 | 0.92 | -14% | 3.36, none, 14.81 | 2.98, none, 14.86 |
-| P017 | 1.6 | 0.3/1.2 |  | 0.55/1.1 x2 | 0.6/0.5 | 162.3 | 4.2 | 6.9 | 0.73 | 1.33 | 0.90 | 0.79 | -46% | 2.26, 5.43, 4.00 | 2.31, 5.20, 3.88 |
-| P018 | 1.6 | 0.3/1.2 |  | 0.55/1.1 x2 | 1/0.5 | 179.2 | 4.2 | 6.9 | 0.72 | 1.31 | 0.95 | 0.79 | -44% | 2.55, 5.71, 4.22 | 2.28, 5.24, 3.91 |
-| P019 | 1.6 | 0.5/0.6 |  | 0.55/1.1 x2 | 0.6/0.5 | 232.6 | 4.2 | 6.9 | 0.69 | 2.34 | 8.28 | 12.62 | -951% | none, none, none | none, none, none |
-| P020 | 1.6 | 0.5/0.6 |  | 0.55/1.1 x2 | 1/0.5 | 248.3 | 4.2 | 6.9 | 0.75 | 2.49 | 8.44 | 12.85 | -971% | none, none, none | none, none, none |
-| P021 | 1.6 | 0.5/0.9 |  | 0.55/1.1 x2 | 0.6/0.5 | 208.7 | 4.2 | 6.9 | 0.63 | 1.54 | 2.31 | 2.05 | -92% | none, none, none | none, none, none |
-| P022 | 1.6 | 0.5/0.9 |  | 0.55/1.1 x2 | 1/0.5 | 225.4 | 4.2 | 6.9 | 0.63 | 1.69 | 2.44 | 2.17 | -103% | none, none, none | none, none, none |
-| P023 | 1.6 | 0.5/1.2 |  | 0.55/1.1 x2 | 0.6/0.5 | 208.0 | 4.2 | 6.9 | 0.74 | 1.52 | 1.61 | 1.34 | -48% | 7.73, none, none | 8.09, none, none |
-| P024 | 1.6 | 0.5/1.2 |  | 0.55/1.1 x2 | 1/0.5 | 225.4 | 4.2 | 6.9 | 0.72 | 1.49 | 1.74 | 1.45 | -45% | 8.05, none, none | 8.11, none, none |
-| P025 | 1.9 | 0.3/0.6 |  | 0.55/1.1 x2 | 0.6/0.5 | 153.4 | 4.8 | 7.4 | 0.45 | 0.89 | 0.85 | 0.82 | 9% | 3.55, none, none | 3.77, none, none |
-| P026 | 1.9 | 0.3/0.6 |  | 0.55/1.1 x2 | 1/0.5 | 167.5 | 4.8 | 7.4 | 0.44 | 0.95 | 0.94 | 0.90 | 12% | 3.78, none, none | 3.81, none, none |
-| P027 | 1.9 | 0.3/0.9 |  | 0.55/1.1 x2 | 0.6/0.5 | 155.9 | 4.8 | 7.4 | 0.58 | 1.06 | 0.75 | 0.66 | -16% | 2.06, 5.33, 4.51 | 2.00, 5.31, 4.53 |
-| P028 | 1.9 | 0.3/0.9 |  | 0.55/1.1 x2 | 1/0.5 | 170.8 | 4.8 | 7.4 | 0.57 | 1.04 | 0.83 | 0.71 | -13% | 2.30, 5.57, 4.70 | 1.98, 5.38, 4.59 |
-| P029 | 1.9 | 0.3/1.2 |  | 0.55/1.1 x2 | 0.6/0.5 | 162.9 | 4.8 | 7.4 | 0.73 | 1.31 | 0.82 | 0.71 | -46% | 1.62, 2.72, 2.19 | 1.86, 2.53, 2.09 |
-| P030 | 1.9 | 0.3/1.2 |  | 0.55/1.1 x2 | 1/0.5 | 179.3 | 4.8 | 7.4 | 0.72 | 1.29 | 0.80 | 0.69 | -44% | 1.87, 2.94, 2.37 | 1.84, 2.52, 2.08 |
-| P031 | 1.9 | 0.5/0.6 |  | 0.55/1.1 x2 | 0.6/0.5 | 208.7 | 4.8 | 7.4 | 0.54 | 1.52 | 2.39 | 3.04 | -153% | none, none, none | none, none, none |
-| P032 | 1.9 | 0.5/0.6 |  | 0.55/1.1 x2 | 1/0.5 | 223.8 | 4.8 | 7.4 | 0.59 | 1.64 | 2.51 | 3.15 | -163% | none, none, none | none, none, none |
-| P033 | 1.9 | 0.5/0.9 |  | 0.55/1.1 x2 | 0.6/0.5 | 198.1 | 4.8 | 7.4 | 0.58 | 1.24 | 1.37 | 1.22 | -17% | 8.08, none, none | 8.91, none, none |
-| P034 | 1.9 | 0.5/0.9 |  | 0.55/1.1 x2 | 1/0.5 | 213.7 | 4.8 | 7.4 | 0.56 | 1.27 | 1.47 | 1.31 | -23% | 8.35, none, none | 9.00, none, none |
-| P035 | 1.9 | 0.5/1.2 |  | 0.55/1.1 x2 | 0.6/0.5 | 202.0 | 4.8 | 7.4 | 0.71 | 1.36 | 1.13 | 0.98 | -41% | 4.26, none, 13.29 | 4.37, none, 13.04 |
-| P036 | 1.9 | 0.5/1.2 |  | 0.55/1.1 x2 | 1/0.5 | 218.2 | 4.8 | 7.4 | 0.69 | 1.33 | 1.22 | 1.02 | -37% | 4.53, none, 13.55 | 4.35, none, 13.10 |
+To reproduce the plain core's figures, check out commit f1ad5a6, run `make gds` and `signoff extract signoff/nuxio.toml LSUP_X1`, then run `python3 -m nuxio.flip LSUP_X1 --corner CORNER --netlist LSUP_X1.spice sg13g2_inv_1.spice` from commit 9971021 or later on that netlist.
+
+## Schematic study
+
+nuxio/sizing.py swept 144 points of the contention-reduced core and 36 of the plain core on the schematic netlist, over pull-down width, load width and length, series width, the lv inverter and the output inverter. Each point ran the energy bench at typ, the flip bench at typ, slow, cold and skew, and the flip bench with MN1 and then MN2 at half width at slow, cold and skew. The tables are in "LSUP_X1 sizing on the schematic netlist" (`python3 -m nuxio.sizing`, commit df929f1).
+
+- No point keeps 25 % margin on the typical row. The study's own choice, R131, keeps 20 %, with 1.9 um pull-downs, 0.5 um loads and series devices, an lv inverter of 0.55 um and 1.1 um on two fingers, and an output inverter of 1.0 um and 0.5 um. It flips in 0.39 ns at typ and takes 153.4 fJ.
+- Two fingers on the lv inverter shorten the worst typical edge from 0.43 ns to 0.39 ns (R128 against R131), because AN rises sooner.
+- These netlists hold no wiring. The drawn cell's XB and X run the width of the cell, and its extracted netlist adds 6.9 fF of wiring, so each edge is slower there.
+
+The schematic study's choice does not fit the drawn cell. A thin PMOS of 1.1 um needs either an island 0.25 um taller, which moves every PMOS further out, or three more 0.3 um fingers, each 0.51 um wider. Loads of 0.5 um bring the strip down to 3.365 um, so the X branch would move 0.48 um further from the island. Both cost sites, and the cell is already past the 40 um2 row.
+
+## Study on the drawn cell
+
+nuxio/drawn_sizing.py draws LSUP_X1 by its own layout script at each point of a fixed grid (MN1 at 1.6, 1.8 and 2.0 um, MN2 at 1.5 and 1.9 um, the XB branch at 0.3, 0.4 and 0.5 um, MN5 at 0.5 and 0.8 um, MN0 at 0.3 and 0.6 um, 72 points), extracts it with `signoff extract`, and runs the energy bench at typ, the flip bench at the four corners, and the flip bench with MN1 drawn at half width at slow, cold and skew. The table is in "LSUP_X1 sizing on the drawn cell" (`python3 -m nuxio.drawn_sizing --workers 4`, commit 1532619).
+
+The rule of the choice is the least VDD33 energy among the points whose worst flip at slow, cold and skew stays 10 % below 1.2 ns, and whose half-width fault fails that row. The margin keeps the verdict from turning on a small change of the drawing, such as a moved pin. The chosen point is the committed cell.
+
+- The 16 points that meet the rule take 164 fJ to 195 fJ. The committed cell is the least of them.
+- A narrower XB branch saves energy and slows the falling output. At 0.3 um, with MN0 at 0.6 um and MN5 at 0.5 um, the cell draws 160 fJ to 162 fJ, but its worst flip at slow, cold and skew comes within 0.3 % of the limit or past it.
+- No point meets the typical row. The fastest takes 0.528 ns, with MN1 at 1.6 um, the XB branch at 0.5 um and MN5 at 0.8 um, and it misses the slow, cold and skew row.
+- The half-width fault is caught at all three corners by every point of the grid.
