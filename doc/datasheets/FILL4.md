@@ -26,4 +26,4 @@ The leakage bench gives 0 nA from all supplies in the worst input state at the f
 
 ## Source
 
-The figures were made by `make datasheets` on commit 0f23aa3, from the netlist that `signoff extract` writes.
+The figures were made by `make datasheets` on commit 40ef22b, from the netlist that `signoff extract` writes.

@@ -52,4 +52,4 @@ The leakage bench gives 0.235 nA from all supplies in the worst input state at t
 
 ## Source
 
-The figures were made by `make datasheets` on commit 0f23aa3, from the netlist that `signoff extract` writes.
+The figures were made by `make datasheets` on commit 40ef22b, from the netlist that `signoff extract` writes.
