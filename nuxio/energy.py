@@ -322,6 +322,20 @@ def signoff_setting():
     return corner, [Path(environment["SIGNOFF_NETLIST"])], Path(environment["SIGNOFF_DIR"]), header, spiceinit
 
 
+def bench_setting(args, bench_name, netlists=None):
+    """Corner, netlists, run folder, header and .spiceinit of a command bench: signoff's, else the arguments'."""
+    setting = signoff_setting()
+    if setting:
+        return setting
+    table = spice.corners()
+    if args.corner not in table:
+        raise EnergyError(f"no corner {args.corner} in {spice.LIMITS}")
+    corner = table[args.corner]
+    netlists = netlists or extracted_netlists(args.cell, args.extracted)
+    folder = Path(args.out) if args.out else ROOT / "build" / bench_name / args.cell / corner.name
+    return corner, netlists, folder, None, None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="energy per transition of a cell beside the kit's cells")
     parser.add_argument("cell")
@@ -331,17 +345,7 @@ def main(argv=None):
     parser.add_argument("--load-ff", type=float)
     args = parser.parse_args(argv)
     try:
-        setting = signoff_setting()
-        if setting:
-            corner, netlists, folder, header, spiceinit = setting
-        else:
-            table = spice.corners()
-            if args.corner not in table:
-                raise EnergyError(f"no corner {args.corner} in {spice.LIMITS}")
-            corner = table[args.corner]
-            netlists = extracted_netlists(args.cell, args.extracted)
-            folder = Path(args.out) if args.out else ROOT / "build" / "energy" / args.cell / corner.name
-            header = spiceinit = None
+        corner, netlists, folder, header, spiceinit = bench_setting(args, "energy")
         found = bench(args.cell, corner, netlists, folder, args.load_ff, header, spiceinit)
     except spice.SpiceError as error:
         print(f"energy: {error}", file=sys.stderr)

@@ -107,17 +107,7 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder outside signoff (default build/flip/CELL/CORNER)")
     args = parser.parse_args(argv)
     try:
-        setting = energy.signoff_setting()
-        if setting:
-            corner, netlists, folder, header, spiceinit = setting
-        else:
-            table = spice.corners()
-            if args.corner not in table:
-                raise FlipError(f"no corner {args.corner} in {spice.LIMITS}")
-            corner = table[args.corner]
-            netlists = args.netlist or energy.extracted_netlists(args.cell, args.extracted)
-            folder = Path(args.out) if args.out else ROOT / "build" / "flip" / args.cell / corner.name
-            header = spiceinit = None
+        corner, netlists, folder, header, spiceinit = energy.bench_setting(args, "flip", args.netlist)
         found, notes = measure(args.cell, corner, netlists, folder, header=header, spiceinit=spiceinit)
     except spice.SpiceError as error:
         print(f"flip: {error}", file=sys.stderr)

@@ -4,3 +4,23 @@ from pathlib import Path
 ROOT = str(Path(__file__).resolve().parent.parent)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
+
+
+def command_bench_environment(tmp_path, monkeypatch, corner, settings, netlist_text):
+    """The variables and files that signoff gives a command bench at one corner, made the same way."""
+    from nuxio import spice
+
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {corner.name}\n{spice.model_lines(corner)}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    userinit = tmp_path / "spice"
+    userinit.mkdir()
+    kit_init = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (userinit / ".spiceinit").write_text(kit_init.read_text() + "\n* the command bench's own copy\n")
+    settings = dict(settings, SIGNOFF_CORNER=corner.name, SIGNOFF_DIR=str(tmp_path / "run"),
+                    SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SPICE_USERINIT_DIR=str(userinit))
+    (tmp_path / "run").mkdir()
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    return settings

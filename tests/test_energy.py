@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import command_bench_environment
 from nuxio import energy, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -291,23 +292,9 @@ def test_two_supply_cell_puts_its_load_on_vdd33_only(tmp_path, typ, extracted, s
 
 @pytest.fixture
 def signoff_environment(tmp_path, typ, extracted, monkeypatch):
-    """The variables and files that signoff gives a command bench, made the same way."""
-    header = tmp_path / "header.spice"
-    header.write_text(f"* typ\n{spice.model_lines(typ)}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join(path.read_text() for path in extracted.values()))
-    userinit = tmp_path / "spice"
-    userinit.mkdir()
-    kit_init = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (userinit / ".spiceinit").write_text(kit_init.read_text() + "\n* the command bench's own copy\n")
-    settings = {"SIGNOFF_CORNER": "typ", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3",
-                "SIGNOFF_VDD12": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path / "run"),
-                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header),
-                "SPICE_USERINIT_DIR": str(userinit)}
-    (tmp_path / "run").mkdir()
-    for name, value in settings.items():
-        monkeypatch.setenv(name, value)
-    return settings
+    settings = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_VDD12": "1.2", "SIGNOFF_TEMP": "25"}
+    return command_bench_environment(tmp_path, monkeypatch, typ, settings,
+                                     "\n".join(path.read_text() for path in extracted.values()))
 
 
 def test_command_bench_prints_every_figure(signoff_environment, capsys):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import command_bench_environment
 from nuxio import energy, flip, leakage, sizing, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "flip"
@@ -227,23 +228,9 @@ def test_pull_down_too_weak_to_flip_gives_the_lower_bound(tmp_path, table, kit_i
 
 @pytest.fixture
 def signoff_environment(tmp_path, table, kit_inverter, monkeypatch):
-    """The variables and files that signoff gives a command bench, made the same way."""
-    header = tmp_path / "header.spice"
-    header.write_text(f"* slow\n{spice.model_lines(table['slow'])}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FIRST.read_text() + kit_inverter.read_text())
-    userinit = tmp_path / "spice"
-    userinit.mkdir()
-    kit_init = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (userinit / ".spiceinit").write_text(kit_init.read_text())
-    settings = {"SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "3.0",
-                "SIGNOFF_VDD12": "1.08", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(tmp_path / "run"),
-                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header),
-                "SPICE_USERINIT_DIR": str(userinit)}
-    (tmp_path / "run").mkdir()
-    for name, value in settings.items():
-        monkeypatch.setenv(name, value)
-    return settings
+    settings = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "3.0", "SIGNOFF_VDD12": "1.08", "SIGNOFF_TEMP": "125"}
+    return command_bench_environment(tmp_path, monkeypatch, table["slow"], settings,
+                                     FIRST.read_text() + kit_inverter.read_text())
 
 
 def test_command_bench_prints_three_figures(signoff_environment, capsys):
