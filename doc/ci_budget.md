@@ -17,19 +17,19 @@ CI must end within 60 minutes on a machine of 2 cores, which runs the flow two t
 
 ## Measured times
 
-Both runs were made on commit 0f23aa3, each in a fresh clone with an empty HOME, as `bash .ci/run` (8 cores) and as `taskset -c 0,1 bash .ci/run` (2 cores), one after the other. The library then held INV_X1, TAP, FILL1, FILL2 and FILL4, with Liberty at the typical and slow corners, and no block or fault.
+Each run was made in a fresh clone with an empty HOME, as `bash .ci/run` (8 cores, commit e87734b) and as `taskset -c 0,1 bash .ci/run` (2 cores, commit aa31fea, which changes only how the energy and flip benches read their setting). The library then held INV_X1, LSUP_X1, TAP, FILL1, FILL2 and FILL4, with Liberty at the typical and slow corners, the flip and energy benches of LSUP_X1 and its two planted faults, and no block.
 
 | stage | 8 cores | 2 cores (taskset -c 0,1) |
 |---|---|---|
-| install | 1 s | 1 s |
-| tests (make test, 410 tests) | 157 s | 151 s |
+| install | 0 s | 1 s |
+| tests (make test, 647 tests, with extraction) | 242 s | 238 s |
 | cells (GDS and LEF) | 4 s | 4 s |
-| characterise (extraction, Liberty at two corners, Verilog) | 9 s | 16 s |
-| signoff run | 17 s | 59 s |
-| whole of .ci/run | 188 s | 231 s |
+| characterise (extraction, Liberty at two corners, Verilog) | 60 s | 102 s |
+| signoff run, with the two faults | 35 s | 95 s |
+| whole of .ci/run | 341 s | 440 s |
 
 - The install stage found every tool and pytest already present, so its time says nothing about a fresh machine, where pip fetches pytest.
-- The two DRC runs of the tests (rule cases and placements) are single-threaded, so the test stage takes about the same time on 2 cores. They were most of it on commit 6a16074 (99 s and 46 s), and they were not timed apart in these runs.
-- The characteriser spreads its ngspice runs over every core that `nproc` reports, one thread each. INV_X1 takes 10 runs per corner (9 input slews with 9 loads each, and one leakage run). The fillers and TAP take one leakage run each.
-- The sign-off run took 3.5 times as long on 2 cores. Its logic, arcs and spec checks now simulate INV_X1 at every corner, and the energy and leakage benches run at all 8 corners.
+- Most of the test stage is single-threaded: the two DRC runs of the kit's deck (rule cases and placements, now with LSUP_X1 beside every drawn cell across both flips) and the benches' ngspice runs. It takes the same time on 2 cores.
+- The characteriser spreads its ngspice runs over every core that `nproc` reports, one thread each. LSUP_X1's runs are longer than INV_X1's, because every edge waits 5 ns for the output to settle.
+- The sign-off run took 2.7 times as long on 2 cores. LSUP_X1 adds the flip bench at four corners, its energy bench, and the two faults, each of which rebuilds only LSUP_X1.
 - The total on 8 cores can be judged against 20 minutes only once every cell, the faults and the block run in CI, so it stands in signoff/pending as `budget:ci_total`.
