@@ -177,20 +177,6 @@ def test_output_that_does_not_switch_fails():
 
 # NGSPICE OUTPUT
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on PATH that prints the given text and exits 0."""
-    def install(text):
-        output = tmp_path / "output.txt"
-        output.write_text(text)
-        program = tmp_path / "bin" / "ngspice"
-        program.parent.mkdir()
-        program.write_text(f"#!/bin/sh\ncat {output}\n")
-        program.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{program.parent}:/usr/bin:/bin")
-    return install
-
-
 def measure_fake(tmp_path, typ):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt INV_X1 A Y VDD33 VSS\n.ends\n")

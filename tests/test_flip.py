@@ -85,20 +85,6 @@ def test_output_that_crosses_before_its_input_fails():
 
 # NGSPICE OUTPUT
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on PATH that prints the given text and exits with the given code."""
-    def install(text, code=0):
-        output = tmp_path / "output.txt"
-        output.write_text(text)
-        program = tmp_path / "bin" / "ngspice"
-        program.parent.mkdir(exist_ok=True)
-        program.write_text(f"#!/bin/sh\ncat {output}\nexit {code}\n")
-        program.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{program.parent}:/usr/bin:/bin")
-    return install
-
-
 def measure_fake(tmp_path, corner):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt LSUP_X1 A Y VDD12 VDD33 VSS\n.ends\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
