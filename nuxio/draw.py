@@ -443,7 +443,7 @@ class Cell:
         dy = max(first.bottom - second.top, second.bottom - first.top, 0)
         return math.hypot(dx, dy)
 
-    def island_layout(self, left, pmos_width, nmos_width):
+    def island_layout(self, left, pmos_width):
         """Boxes of a VDD12 island whose NWell starts at left: NWell, tie, and where the thin devices go."""
         rules = self.rules
         length = self.minimum_length("pmos", thin=True)
@@ -471,7 +471,7 @@ class Cell:
         NWell box, the cell's own and the neighbours', that the island must keep NW.b1 from.
         """
         rules, template = self.rules, self.template
-        plan = self.island_layout(left, pmos_width, nmos_width)
+        plan = self.island_layout(left, pmos_width)
         nwell, tie, gate_x, length = plan["nwell"], plan["tie"], plan["gate_x"], plan["length"]
         if tie.width * tie.height < rules["Act.d"]:
             raise DrawError(f"{self.name}: island well tie below the Activ area Act.d")
@@ -539,8 +539,6 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         for name in ("Metal1", "Metal2", "Metal3", "GatPoly", "Activ", "pSD", "NWell", "ThickGateOx"):
             index = self.layer(name)
-            if name == "ThickGateOx":
-                self.open_oxide()
             merged = db.Region(self.top.shapes(index))
             merged.merge()
             self.top.shapes(index).clear()

@@ -444,7 +444,7 @@ def island_cell(keep_from=(), pmos_width=ISLAND_WIDTHS[0], rules=None):
 
 
 def island_outline():
-    return Cell("NXISLAND", 16).island_layout(ISLAND_LEFT, *ISLAND_WIDTHS)["nwell"]
+    return Cell("NXISLAND", 16).island_layout(ISLAND_LEFT, ISLAND_WIDTHS[0])["nwell"]
 
 
 def clear_of(outline, direction, dx, dy):
@@ -533,7 +533,7 @@ def changed_rules(name, value):
 @pytest.mark.parametrize("rule, past, message", [("TGO.f", 0.005, "TGO.f asks"), ("Act.d", 0.0005, "Act.d")])
 def test_island_at_and_past_the_oxide_width_and_tie_area(rule, past, message):
     _, island = island_cell()
-    tie = Cell("NXISLAND", 16).island_layout(ISLAND_LEFT, *ISLAND_WIDTHS)["tie"]
+    tie = Cell("NXISLAND", 16).island_layout(ISLAND_LEFT, ISLAND_WIDTHS[0])["tie"]
     drawn = island.hole.bottom if rule == "TGO.f" else round(tie.width * tie.height, 6)
     island_cell(rules=changed_rules(rule, drawn))
     with pytest.raises(DrawError, match=message):

@@ -90,13 +90,13 @@ def build(widths=None):
     via_reach = rules["V1.a"] / 2 + rules["V1.c1"]
 
     def vdd12_columns(left):
-        plan = cell.island_layout(left, widths["MP0"], widths["MN0"])
+        plan = cell.island_layout(left, widths["MP0"])
         first = plan["tie"].left + rules["Cnt.c"]
         last = plan["gate_x"] - plan["length"] / 2 - rules["Cnt.f"]
         return [index for index in range(SITES) if first + via_reach <= cell.column_x(index) <= last - via_reach]
 
     def clear(left):
-        outline = cell.island_layout(left, widths["MP0"], widths["MN0"])["nwell"]
+        outline = cell.island_layout(left, widths["MP0"])["nwell"]
         return all(cell.nwell_distance(outline, box) >= rules["NW.b1"] - 1e-9 for box in wells + neighbours)
 
     nmos_right = max(piece.right for piece in nmos_left)
