@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nuxio import cdl, function, spice
+from nuxio import cdl, function, liberty, spice
 
 ROOT = spice.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -16,6 +16,8 @@ LEF = ROOT / "build" / "lef"
 SLEWS_NS = [0.02, 0.08, 0.25, 0.6, 1.5]
 LOADS_PF = [0.001, 0.004, 0.01, 0.025, 0.06]
 PLAN_LOADS_PF = {"X1": 0.01, "X2": 0.01, "X4": 0.04}  # the specification's load by drive
+
+CORE_SUPPLY = "VDD12"
 
 # THRESHOLDS
 DELAY_SHARE = 0.5
@@ -405,10 +407,15 @@ def index_text(values):
     return ", ".join(number(value) for value in values)
 
 
-def table_lines(kind, template, slews, loads, values, indent):
+def template_name(family, slews, loads):
+    """Templates are named by size, so that every table's indices match its template's, as ABC demands."""
+    return f"{family}_{len(slews)}x{len(loads)}"
+
+
+def table_lines(kind, family, slews, loads, values, indent):
     rows = [", ".join(number(values[(slew, load)]) for load in loads) for slew in slews]
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{",
+    lines = [f"{pad}{kind} ({template_name(family, slews, loads)}) {{",
              f'{pad}  index_1 ("{index_text(slews)}");',
              f'{pad}  index_2 ("{index_text(loads)}");',
              f"{pad}  values ( \\"]
@@ -444,6 +451,11 @@ def shift_type(cell, corner):
     return kinds.pop() if len(kinds) == 1 else "HL_LH"
 
 
+def power_down_function(cell):
+    """An output is undefined while any supply of its cell is off or its ground is raised."""
+    return "(" + " + ".join([f"!{supply}" for supply in cell.supplies] + cell.grounds) + ")"
+
+
 def cell_lines(result):
     cell, corner = result.cell, result.corner
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(result.area)};"]
@@ -455,7 +467,9 @@ def cell_lines(result):
         lines.append(f'    cell_footprint : "{footprint(cell.name)}";')
     shifted = shifted_inputs(cell)
     if shifted:
-        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shift_type(cell, corner)};"]
+        # Synthesis and the resizer would take a level shifter for a buffer; the block instantiates them by name.
+        lines += ["    dont_use : true;", "    is_level_shifter : true;",
+                  f"    level_shifter_type : {shift_type(cell, corner)};"]
     for supply in cell.supplies:
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
                   "      pg_type : primary_power;", "    }"]
@@ -481,6 +495,8 @@ def cell_lines(result):
             lines.append(f"      related_ground_pin : {ground};")
         if pin in shifted:
             lines.append("      level_shifter_data_pin : true;")
+        if cell.domains[pin] == CORE_SUPPLY:
+            lines.append(f"      input_signal_level : {CORE_SUPPLY};")
         lines += [f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};",
@@ -492,6 +508,7 @@ def cell_lines(result):
                   f"      related_power_pin : {cell.domains[output]};"]
         if ground:
             lines.append(f"      related_ground_pin : {ground};")
+        lines.append(f'      power_down_function : "{power_down_function(cell)}";')
         lines.append(f"      max_capacitance : {number(result.max_capacitance)};")
         for arc_result in result.arcs:
             arc = arc_result.arc
@@ -501,15 +518,15 @@ def cell_lines(result):
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
             for edge in ("rise", "fall"):
-                lines += table_lines(f"cell_{edge}", "delay_template", slews, loads, arc_result.delay[edge], 8)
-                lines += table_lines(f"{edge}_transition", "delay_template", slews, loads,
+                lines += table_lines(f"cell_{edge}", "delay", slews, loads, arc_result.delay[edge], 8)
+                lines += table_lines(f"{edge}_transition", "delay", slews, loads,
                                      arc_result.transition[edge], 8)
             lines.append("      }")
             for supply in cell.supplies:
                 lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";',
                           f"        related_pg_pin : {supply};"]
                 for edge in ("rise", "fall"):
-                    lines += table_lines(f"{edge}_power", "energy_template", slews, loads,
+                    lines += table_lines(f"{edge}_power", "energy", slews, loads,
                                          arc_result.energy[(supply, edge)], 8)
                 lines.append("      }")
         lines.append("    }")
@@ -517,11 +534,111 @@ def cell_lines(result):
     return lines
 
 
-def liberty_text(results, corner, command):
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_TABLES = ("rise_power", "fall_power")
+TEMPLATE_HEADS = {
+    "delay": ("lu_table_template", "input_net_transition"),
+    "energy": ("power_lut_template", "input_transition_time"),
+}
+CELL_HEAD = re.compile(r"^  cell \((\S+)\) \{$")
+TABLE_HEAD = re.compile(r'^(\s*)(\w+) \((\w+)\) \{\n\s*index_1 \("([^"]*)"\);\n\s*index_2 \("([^"]*)"\);', re.MULTILINE)
+
+
+def family_of(kind):
+    if kind in DELAY_TABLES:
+        return "delay"
+    if kind in ENERGY_TABLES:
+        return "energy"
+    return None
+
+
+def cells_of(text, path, library_name):
+    """(name, text) of every cell group of a library that this module wrote, in file order."""
+    try:
+        library = liberty.parse(text)
+    except liberty.LibertyError as error:
+        raise CharacterizeError(f"{path} cannot be read: {error}")
+    if library.args != [library_name]:
+        raise CharacterizeError(f"{path} holds the library {' '.join(library.args)}, not {library_name}")
+    names = [group.args[0] for group in library.all("cell")]
+    found, lines, current = [], text.splitlines(), None
+    for line in lines:
+        if current is None:
+            if match := CELL_HEAD.match(line):
+                current = (match.group(1), [line])
+        else:
+            current[1].append(line)
+            if line == "  }":
+                found.append((current[0], "\n".join(current[1])))
+                current = None
+    if [name for name, _ in found] != names:
+        raise CharacterizeError(f"{path}: the cell groups {names} are not laid out as this writer lays them out")
+    return found
+
+
+def renamed_templates(text):
+    """A kept cell's tables named after their own sizes, whatever template they named before."""
+    def rename(match):
+        indent, kind, _, first, second = match.groups()
+        family = family_of(kind)
+        if family is None:
+            return match.group(0)
+        name = f"{family}_{len(first.split(','))}x{len(second.split(','))}"
+        return match.group(0).replace(f"{kind} ({match.group(3)})", f"{kind} ({name})", 1)
+    return TABLE_HEAD.sub(rename, text)
+
+
+def templates_of(blocks):
+    """(family, name, index_1, index_2) of every table size in the cells, with the indices of its first table."""
+    library = liberty.parse("library (cells) {\n" + "\n".join(blocks) + "\n}\n")
+    found = {}
+
+    def visit(group, cell):
+        family = family_of(group.kind)
+        if family:
+            first, second, _ = liberty.table(group)
+            name = group.args[0] if group.args else ""
+            expected = f"{family}_{len(first)}x{len(second)}"
+            if name != expected:
+                raise CharacterizeError(f"{cell}: {group.kind} names the template {name!r}, not {expected}")
+            found.setdefault(name, (family, name, first, second))
+        for child in group.groups:
+            visit(child, cell)
+
+    for cell in library.all("cell"):
+        visit(cell, cell.args[0])
+    return sorted(found.values(), key=lambda entry: (entry[0], len(entry[2]), len(entry[3])))
+
+
+def template_lines(templates):
+    lines = []
+    for family, name, first, second in templates:
+        head, variable = TEMPLATE_HEADS[family]
+        lines += [f"  {head} ({name}) {{", f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{index_text(first)}");', f'    index_2 ("{index_text(second)}");', "  }"]
+    return lines
+
+
+def liberty_text(results, corner, command, previous=None, path="the previous library"):
+    """The library of the results, holding also every other cell of the previous text of the same file."""
     name = f"nuxio_{corner.name}"
+    blocks = {result.cell.name: "\n".join(cell_lines(result)) for result in results}
+    order, kept = [], []
+    if previous is not None:
+        for cell, text in cells_of(previous, path, name):
+            if cell not in blocks:
+                blocks[cell] = renamed_templates(text)
+                kept.append(cell)
+            order.append(cell)
+    order += [cell for cell in blocks if cell not in order]
+    cells = [blocks[cell] for cell in order]
+    source = "   signoff extract writes"
+    if kept:
+        source += f"; {', '.join(kept)} kept from the file that this run replaced"
     lines = [
         f"/* Generated by nuxio/characterize.py ({command}) from the netlists that",
-        "   signoff extract writes. Do not edit. */",
+        f"{source}. Do not edit. */",
         f"library ({name}) {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",
@@ -558,23 +675,22 @@ def liberty_text(results, corner, command):
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         f"  default_max_transition : {number(max(SLEWS_NS))};",
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{index_text(SLEWS_NS)}");',
-        f'    index_2 ("{index_text(LOADS_PF)}");',
-        "  }",
-        "  power_lut_template (energy_template) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{index_text(SLEWS_NS)}");',
-        f'    index_2 ("{index_text(LOADS_PF)}");',
-        "  }",
+        *template_lines(templates_of(cells)),
+        *cells,
+        "}",
+        "",
     ]
-    for result in results:
-        lines += cell_lines(result)
-    lines += ["}", ""]
     return "\n".join(lines)
+
+
+def write_library(results, corner, command, path):
+    """Write the results into the library file, replacing their cells and keeping every other cell in it."""
+    path = Path(path)
+    previous = path.read_text() if path.is_file() else None
+    text = liberty_text(results, corner, command, previous, path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 # COMMAND
@@ -586,6 +702,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--runs", default=str(ROOT / "build" / "characterize"))
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--extracted", default=str(EXTRACTED))
+    parser.add_argument("--lef", default=str(LEF))
     args = parser.parse_args(argv)
     try:
         table = spice.corners()
@@ -593,13 +711,12 @@ def main(argv=None):
             if name not in table:
                 raise CharacterizeError(f"corner {name} is not in {spice.LIMITS.name}")
             corner = table[name]
-            results = characterize(args.cells, corner, args.workers, args.runs)
+            results = characterize(args.cells, corner, args.workers, args.runs,
+                                   extracted=Path(args.extracted), lef_dir=Path(args.lef))
             command = f"python3 -m nuxio.characterize --corner {name} " + " ".join(args.cells)
-            out = Path(args.out) / f"nuxio_{name}.lib"
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(liberty_text(results, corner, command))
+            out = write_library(results, corner, command, Path(args.out) / f"nuxio_{name}.lib")
             print(f"wrote {out}")
-    except (CharacterizeError, cdl.CdlError, spice.SpiceError) as error:
+    except (CharacterizeError, cdl.CdlError, spice.SpiceError, liberty.LibertyError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -480,3 +480,154 @@ def test_committed_library_marks_LSUP_X1_alone(corner):
     assert others
     for group in others:
         assert "is_level_shifter" not in group.attributes and not data_pins(group), group.args[0]
+
+
+# TEMPLATES
+
+def oai21_result(tmp_path, weights=(1, 2, 3)):
+    plan = oai21_plan(tmp_path)
+    return plan, characterize.collect(plan, synthetic_outputs(plan, list(weights), [0.004] * 3, [0.004] * 3))
+
+
+def tables_and_templates(text):
+    library = liberty.parse(text)
+    templates = {group.args[0]: group for kind in ("lu_table_template", "power_lut_template")
+                 for group in library.all(kind)}
+    tables = []
+
+    def visit(group):
+        if characterize.family_of(group.kind):
+            tables.append(group)
+        for child in group.groups:
+            visit(child)
+
+    visit(library)
+    return tables, templates
+
+
+def test_every_table_has_a_template_of_its_own_size(tmp_path):
+    plan, result = oai21_result(tmp_path)
+    result.arcs[1].axes = (plan.slews, characterize.LOADS_PF)
+    text = characterize.liberty_text([result], TYPICAL, "test")
+    tables, templates = tables_and_templates(text)
+    assert sorted(templates) == ["delay_5x5", "delay_9x5", "energy_5x5", "energy_9x5"]
+    for table in tables:
+        first, second, _ = liberty.table(table)
+        template = templates[table.args[0]]
+        assert len(template.complex["index_1"][0][0].split(",")) == len(first)
+        assert len(template.complex["index_2"][0][0].split(",")) == len(second)
+        family = "delay" if table.kind in characterize.DELAY_TABLES else "energy"
+        assert table.args[0].startswith(family)
+
+
+# The template of a size takes the indices of the first table of that size, whichever arc comes first.
+@pytest.mark.parametrize("first_arc", [0, 1])
+def test_template_takes_the_first_table_of_its_size(tmp_path, first_arc):
+    plan, result = oai21_result(tmp_path)
+    shifted_slews = plan.slews[:5]
+    result.arcs[1 - first_arc].axes = (characterize.SLEWS_NS, characterize.LOADS_PF)
+    result.arcs[first_arc].axes = (shifted_slews, characterize.LOADS_PF)
+    _, templates = tables_and_templates(characterize.liberty_text([result], TYPICAL, "test"))
+    index = [float(word) for word in templates["delay_5x5"].complex["index_1"][0][0].split(",")]
+    assert index == (shifted_slews if first_arc == 0 else characterize.SLEWS_NS)
+
+
+def test_table_naming_another_template_fails():
+    block = (CASES / "previous" / "old_template.lib").read_text()
+    cell = block[block.index("  cell (NXOLD)"):block.rindex("}")]
+    with pytest.raises(CharacterizeError, match="names the template 'delay_template', not delay_3x2"):
+        characterize.templates_of([cell])
+
+
+# LIBRARY FILE
+
+def test_one_cell_run_replaces_its_cell_and_keeps_the_others(tmp_path):
+    _, old = oai21_result(tmp_path, (1, 2, 3))
+    other = characterize.CellResult(shifter([("A", "VDD12")], [("Y", "VDD33", "A")]), TYPICAL, 1.0,
+                                    capacitance={"A": (0.001, 0.001)})
+    path = tmp_path / "nuxio_typ.lib"
+    characterize.write_library([old, other], TYPICAL, "first", path)
+    before = path.read_text()
+
+    _, new = oai21_result(tmp_path, (5, 6, 7))
+    characterize.write_library([new], TYPICAL, "second", path)
+    text = path.read_text()
+    library = liberty.parse(text)
+    assert [cell.args[0] for cell in library.all("cell")] == ["OAI21_X1", "NXSHIFT"]
+    timing = library.one("cell", "OAI21_X1").one("pin", "Y").all("timing")[0]
+    assert liberty.lookup(timing.one("cell_rise"), 0.25, 0.01) == pytest.approx(delay_ns(0.25, 0.01, 7, "rise"))
+    kept = before[before.index("  cell (NXSHIFT)"):before.rindex("}")]
+    assert kept in text
+    assert "NXSHIFT kept from the file that this run replaced" in text
+
+
+def test_new_cell_goes_after_the_kept_ones(tmp_path):
+    _, oai = oai21_result(tmp_path)
+    other = characterize.CellResult(shifter([("A", "VDD12")], [("Y", "VDD33", "A")]), TYPICAL, 1.0,
+                                    capacitance={"A": (0.001, 0.001)})
+    path = tmp_path / "nuxio_typ.lib"
+    characterize.write_library([other], TYPICAL, "first", path)
+    characterize.write_library([oai], TYPICAL, "second", path)
+    assert [cell.args[0] for cell in liberty.read(path).all("cell")] == ["NXSHIFT", "OAI21_X1"]
+
+
+def test_kept_cell_of_the_earlier_form_gets_a_template_of_its_size(tmp_path):
+    path = tmp_path / "nuxio_typ.lib"
+    path.write_text((CASES / "previous" / "old_template.lib").read_text())
+    _, oai = oai21_result(tmp_path)
+    characterize.write_library([oai], TYPICAL, "test", path)
+    tables, templates = tables_and_templates(path.read_text())
+    old = liberty.read(path).one("cell", "NXOLD").one("pin", "Y").one("timing").one("cell_rise")
+    assert old.args == ["delay_3x2"]
+    assert "delay_3x2" in templates and "delay_template" not in templates
+    assert liberty.table(old)[2] == [[0.1, 0.2], [0.3, 0.4], [0.8, 0.9]]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unbalanced.lib", "cannot be read"),
+    ("one_line_cell.lib", "not laid out as this writer lays them out"),
+])
+def test_garbled_previous_library_fails_and_stays(tmp_path, case, message):
+    path = tmp_path / "nuxio_typ.lib"
+    text = (CASES / "previous" / case).read_text()
+    path.write_text(text)
+    _, oai = oai21_result(tmp_path)
+    with pytest.raises(CharacterizeError, match=message):
+        characterize.write_library([oai], TYPICAL, "test", path)
+    assert path.read_text() == text
+
+
+def test_previous_library_of_another_corner_fails(tmp_path):
+    path = tmp_path / "nuxio_typ.lib"
+    path.write_text((ROOT / "views" / "lib" / "nuxio_slow.lib").read_text())
+    _, oai = oai21_result(tmp_path)
+    with pytest.raises(CharacterizeError, match="holds the library nuxio_slow, not nuxio_typ"):
+        characterize.write_library([oai], TYPICAL, "test", path)
+
+
+def test_empty_previous_library_fails(tmp_path):
+    path = tmp_path / "nuxio_typ.lib"
+    path.write_text("")
+    _, oai = oai21_result(tmp_path)
+    with pytest.raises(CharacterizeError, match="cannot be read"):
+        characterize.write_library([oai], TYPICAL, "test", path)
+
+
+# A run of INV_X1 alone into a copy of the committed library, as `characterize --corner typ INV_X1` makes it.
+def test_inverter_run_keeps_the_committed_library(tmp_path_factory, tmp_path, capsys):
+    views = inverter_views(tmp_path_factory)
+    committed = ROOT / "views" / "lib" / "nuxio_typ.lib"
+    out = tmp_path / "lib"
+    out.mkdir()
+    (out / "nuxio_typ.lib").write_text(committed.read_text())
+    code = characterize.main(["--corner", "typ", "--out", str(out), "--runs", str(tmp_path / "runs"), "--workers", "2",
+                              "--extracted", str(views["extracted"]), "--lef", str(views["lef"]), "INV_X1"])
+    assert code == 0, capsys.readouterr().err
+    names = [cell.args[0] for cell in liberty.read(committed).all("cell")]
+    merged = liberty.read(out / "nuxio_typ.lib")
+    assert [cell.args[0] for cell in merged.all("cell")] == names
+    kept = [name for name in names if name != "INV_X1"]
+    assert f"{', '.join(kept)} kept from the file that this run replaced" in (out / "nuxio_typ.lib").read_text()
+    fresh = merged.one("cell", "INV_X1").one("pin", "Y").one("timing").one("cell_fall")
+    old = liberty.read(committed).one("cell", "INV_X1").one("pin", "Y").one("timing").one("cell_fall")
+    assert liberty.lookup(fresh, 0.25, 0.01) == pytest.approx(liberty.lookup(old, 0.25, 0.01), rel=0.02)

@@ -75,6 +75,17 @@ nuxio/characterize.py runs ngspice, one thread per run, on the netlist that `sig
 
 A midpoint is added to an axis where straight interpolation between its neighbours misses the simulated delay or transition by more than 2 % and 1 ps. Each output must settle within 2 % of its rail before the next input edge, or the run fails. nuxio/verilog.py writes each Verilog model with a specify block read from the typical Liberty at 0.25 ns and the plan's load.
 
+Each table names a template of its own size (delay_9x9, energy_6x5), which holds the indices of the first table of that size, because ABC's Liberty reader aborts on a table whose indices are longer than its template's. The cells carry the attributes that a power-aware flow reads:
+
+| attribute | where | value |
+|---|---|---|
+| input_signal_level | every input of the VDD12 domain | VDD12 |
+| power_down_function | every output | every supply of the cell and its ground, such as "(!VDD12 + !VDD33 + VSS)" for LSUP_X1, which makes no promise with the core off |
+| dont_use | level shifters, TAP and the fillers | true, so that ABC and the resizer never take LSUP_X1 for a buffer; a block instantiates them by name |
+| is_level_shifter, level_shifter_type, level_shifter_data_pin | level shifters | LH for LSUP_X1, with A as its data pin |
+
+A run for some cells (`python3 -m nuxio.characterize --corner typ INV_X1`) replaces those cells in build/lib/nuxio_typ.lib and keeps every other cell of the file, which its header names. A library file that the characteriser cannot read, or one of another corner, stops the run and is left as it was.
+
 TAP and the fillers have no logic. signoff judges them by the leakage bench (nuxio/leakage.py), which prints the worst-state leakage of every drawn cell. Their extracted netlists hold no device, so that figure is zero for them, and it says only that the cells add no path between the supplies.
 
 ## Level-up shifter
