@@ -145,6 +145,68 @@ The sg13g2_LevelUp figures come from the kit's schematic netlist of the I/O libr
 
 The library is judged by the `signoff` command, which the project needs on the machine: `signoff run signoff/nuxio.toml` from the repository's root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. CI (.ci/run) installs what it uses, runs `make test`, rebuilds every cell, runs `signoff run` whole and prints signoff/pending.
 
+## Using the views
+
+Our LEF holds the site and the macros but no layers, so a tool reads the kit's technology LEF beside it. The LEF files must be read in this order:
+
+1. the kit's technology LEF, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+2. views/lef/nuxio_site.lef
+3. the cells' LEF in views/lef/
+
+Every macro names the site NxSite33, so the site LEF must come before any cell. OpenROAD 26Q2 reads a cell before it with only a warning (ODB-0186), and the run then crashes after the floorplan.
+
+The two recipes below run as written from the repository root, on a small netlist of our cells (tests/cases/recipes/shifted_inverters.v, two LSUP_X1 that each drive two INV_X1 in series). tests/test_recipes.py takes them from this file and runs them.
+
+### Placement in OpenROAD
+
+The block sets its own routing tracks to the row template, with Metal3 on the grid of Metal1 and Metal4 on the grid of Metal2. TAP is placed at a distance of half the template's tap pitch, because tapcell staggers the rows and sets the taps of one row twice the distance apart. At the full pitch tapcell leaves rows without a tap, and the kit's deck then reports LU.a and LU.b errors. Fillers take every site left empty by placement.
+
+<!-- recipe: openroad -->
+
+    # Views
+    read_lef $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    read_lef views/lef/nuxio_site.lef
+    foreach cell {INV_X1 LSUP_X1 TAP FILL1 FILL2 FILL4} {
+        read_lef views/lef/$cell.lef
+    }
+    read_liberty views/lib/nuxio_typ.lib
+    read_verilog tests/cases/recipes/shifted_inverters.v
+    link_design shifted_inverters
+
+    # Floorplan and tracks
+    initialize_floorplan -site NxSite33 -die_area {0 0 48 30.24} -core_area {4.8 5.04 43.2 25.2}
+    make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+    make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+    make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+    make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+    tapcell -tapcell_master TAP -distance 17.28
+
+    # Placement
+    place_pins -hor_layers Metal3 -ver_layers Metal2
+    global_placement
+    detailed_placement
+    filler_placement {FILL4 FILL2 FILL1}
+    check_placement
+
+Saved as place.tcl, it runs with `openroad -exit -no_init place.tcl`. PDK_ROOT must be set in the environment, because the kit's LEF is read through it. None of its steps takes a seed in the mode used here, and two runs give the same placement.
+
+### Timing in OpenSTA
+
+OpenSTA needs only the Liberty and the netlist. The script sets a virtual clock with input and output delays and reports the worst path:
+
+<!-- recipe: sta -->
+
+    read_liberty views/lib/nuxio_typ.lib
+    read_verilog tests/cases/recipes/shifted_inverters.v
+    link_design shifted_inverters
+
+    create_clock -name vclk -period 10
+    set_input_delay 3 -clock vclk [all_inputs]
+    set_output_delay 3 -clock vclk [all_outputs]
+    report_checks -path_delay max
+
+Saved as timing.tcl, it runs with `sta -no_init -exit timing.tcl`.
+
 ## Layout of the repository
 
 | path | contents |
