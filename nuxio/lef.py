@@ -15,6 +15,10 @@ METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD33": "POWER", "VDD12": "POWER", "VSS": "GROUND"}
 RAILS = ("VDD33", "VSS")
+LINKS = (
+    ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "Diffusion"),
+    ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
+)
 
 HEADER = ['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
@@ -151,6 +155,43 @@ def rectangles(region, what, problems):
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
+# ANTENNA AREAS
+
+def conductors(layout):
+    """Return the conducting regions by layer, with Activ split into gates and diffusion."""
+    active, poly = layout.region("Activ"), layout.region("GatPoly")
+    found = {name: layout.region(name) for name in ("Metal1", "Cont", "Via1", "Metal2", "Via2", "Metal3")}
+    found["GatPoly"] = poly
+    found["Diffusion"] = active - poly
+    return found, active & poly
+
+
+def reach(found, seeds):
+    """Return the conductors connected to the seed shapes, by layer."""
+    net = {name: found[name].interacting(seeds[name]) if name in seeds else db.Region() for name in found}
+    grown = True
+    while grown:
+        grown = False
+        for first, second in LINKS:
+            for source, target in ((first, second), (second, first)):
+                joined = found[target].interacting(net[target] + net[source])
+                if joined.count() > net[target].count():
+                    net[target] = joined
+                    grown = True
+    return net
+
+
+def antenna_areas(found, gates, pins):
+    """Return the gate area and the diffusion area, in dbu squared, that the pin shapes reach."""
+    net = reach(found, {metal: db.Region(polygons) for metal, polygons in pins.items() if polygons})
+    return (net["GatPoly"] & gates).area(), net["Diffusion"].area()
+
+
+def area_text(value, dbu):
+    text = f"{value * dbu * dbu:.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
 # CHECKS AND MACRO
 
 def build_macro(cell, gds_path, cdl_path):
@@ -272,13 +313,35 @@ def build_macro(cell, gds_path, cdl_path):
             found = ", ".join(f"({um(x, dbu)}, {um(y, dbu)})" for x, y in access) or "none"
             problems.append(f"pin {port} has {len(access)} Metal1 access point{'' if len(access) == 1 else 's'}{where}, 2 are needed (found: {found})")
 
+    # antenna areas
+    antenna = {}
+    found, gates = conductors(layout)
+    for port in ports:
+        if USES.get(port, "SIGNAL") != "SIGNAL" or not any(shapes[port].values()):
+            continue
+        gate_area, diffusion_area = antenna_areas(found, gates, shapes[port])
+        direction = directions[port]
+        if direction == "INPUT" and not gate_area:
+            problems.append(f"input {port} reaches no gate (GatPoly over Activ)")
+        elif direction == "OUTPUT" and not diffusion_area:
+            problems.append(f"output {port} reaches no drain diffusion (Activ outside the gates)")
+        elif not gate_area and not diffusion_area:
+            problems.append(f"pin {port} reaches neither a gate nor a diffusion")
+        layers = [metal for metal in METALS if shapes[port][metal]]
+        lines = [f"    ANTENNADIFFAREA {area_text(diffusion_area, dbu)} LAYER {metal} ;" for metal in layers if diffusion_area]
+        if gate_area:
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            lines += [f"      ANTENNAGATEAREA {area_text(gate_area, dbu)} LAYER {metal} ;" for metal in layers]
+        antenna[port] = lines
+
     # rectangles
     ports_text = []
     for port in ports:
         use = USES.get(port, "SIGNAL")
         lines = [f"  PIN {port}", f"    DIRECTION {directions[port]} ;", f"    USE {use} ;"]
-        if use != "SIGNAL":
+        if port in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna.get(port, [])
         lines.append("    PORT")
         for metal in METALS:
             if shapes[port][metal]:

@@ -1,15 +1,22 @@
 import importlib.util
+import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from layouts import load_layout
+from nuxio.layers import LAYERS
 from nuxio.lef import LefError, build_macro, main, site_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "lef"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
+GRID = 0.005
 
 EXPECTED_INVERTER = """\
 VERSION 5.7 ;
@@ -26,6 +33,7 @@ MACRO NXINV
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.371 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.095 0.735 1.305 4.305 ;
@@ -35,6 +43,8 @@ MACRO NXINV
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.14 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 0.735 0.345 1.365 ;
@@ -94,6 +104,15 @@ def gds(tmp_path_factory):
     return module.draw_all(tmp_path_factory.mktemp("lef_gds"))
 
 
+def pin_text(text, port):
+    return text[text.index(f"  PIN {port}\n"):text.index(f"  END {port}\n")]
+
+
+def antenna(text, port, kind):
+    """The figures of ANTENNA<kind>AREA in PIN port, by layer."""
+    return {layer: float(value) for value, layer in re.findall(rf"ANTENNA{kind}AREA (\S+) LAYER (\w+) ;", pin_text(text, port))}
+
+
 def problems(cell, gds_path, cdl_name=None):
     with pytest.raises(LefError) as caught:
         build_macro(cell, gds_path, CASES / f"{cdl_name or cell}.cdl")
@@ -113,8 +132,11 @@ def test_inverter_macro(gds):
 
 def test_vdd12_macro(gds):
     text = build_macro("NXINV12", gds["clean12"], CASES / "NXINV12.cdl")
-    vdd12 = text[text.index("  PIN VDD12"):text.index("  END VDD12")]
-    assert "USE POWER ;" in vdd12 and "SHAPE ABUTMENT ;" in vdd12
+    vdd12 = pin_text(text, "VDD12")
+    assert "USE POWER ;" in vdd12 and "SHAPE ABUTMENT" not in vdd12
+    assert all("    SHAPE ABUTMENT ;\n" in pin_text(text, rail) for rail in ("VDD33", "VSS"))
+    assert antenna(text, "A", "GATE") == {"Metal1": 0.14}
+    assert antenna(text, "Y", "DIFF") == {"Metal1": 0.707}
     assert "LAYER Metal2 ;\n        RECT 0.62 0 0.82 5.04 ;" in vdd12
     assert "LAYER Metal3 ;\n        RECT 0.57 2.37 0.87 2.67 ;" in vdd12
     assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == ["Y", "A", "VDD12", "VDD33", "VSS"]
@@ -135,6 +157,178 @@ def test_macro_class(gds, cell, case, kind):
     text = build_macro(cell, gds[case], CASES / f"{cell}.cdl")
     assert f"  CLASS {kind} ;\n" in text
     assert "OBS" not in text
+
+
+# ANTENNA AREAS
+
+# Shapes that touch are connected, as in the kit's LVS, and one grid step apart they are not.
+@pytest.mark.parametrize("case, drain", [("gate_over_metal2", 0.371), ("gate_touching", 0.371), ("drain_touching", 0.224)])
+def test_pin_reaches_its_device(gds, case, drain):
+    text = build_macro("NXINV", gds[case], CASES / "NXINV.cdl")
+    assert antenna(text, "A", "GATE") == {"Metal1": 0.14}
+    assert antenna(text, "A", "DIFF") == {}
+    assert antenna(text, "Y", "DIFF") == {"Metal1": drain}
+    assert antenna(text, "Y", "GATE") == {}
+
+
+def test_inout_signal_takes_what_it_reaches(gds):
+    text = build_macro("NXINV", gds["clean"], CASES / "NXINV_inout.cdl")
+    assert "    DIRECTION INOUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.14 LAYER Metal1 ;\n" in pin_text(text, "A")
+
+
+@pytest.mark.parametrize("case, cdl_name, messages", [
+    ("gate_apart", "NXINV", ["input A reaches no gate"]),
+    ("drain_apart", "NXINV", ["output Y reaches no drain diffusion"]),
+    ("no_active", "NXINV", ["input A reaches no gate", "output Y reaches no drain diffusion"]),
+    ("gate_apart", "NXINV_inout", ["pin A reaches neither a gate nor a diffusion"]),
+])
+def test_antenna_fault(gds, case, cdl_name, messages):
+    found = [line for line in problems("NXINV", gds[case], cdl_name).splitlines() if re.search("reaches (no|neither) ", line)]
+    assert len(found) == len(messages)
+    assert all(any(message in line for line in found) for message in messages)
+
+
+# DRAWN CELLS
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    paths = {name: load_layout(name).write(folder / f"{name}.gds") for name in ("INV_X1", "LSUP_X1")}
+    texts = {name: build_macro(name, path, ROOT / "cells" / name / f"{name}.cdl") for name, path in paths.items()}
+    return paths, texts
+
+
+def hand_count(devices):
+    """Sum of W L over (W, L) in um, and the most that one grid step on every drawn edge could add."""
+    area = sum(width * length for width, length in devices)
+    return area, sum(GRID * (width + length) + GRID * GRID for width, length in devices)
+
+
+@pytest.mark.parametrize("cell, devices", [
+    # INV_X1: MN0 1.0 x 0.45 + MP0 0.96 x 0.40 = 0.834 um2
+    ("INV_X1", [(1.0, 0.45), (0.96, 0.40)]),
+    # LSUP_X1: MN0 0.6 x 0.13 + MP0 0.3 x 0.13 + MN1 1.8 x 0.45 + MP2 0.4 x 0.40
+    #   = 0.078 + 0.039 + 0.81 + 0.16 = 1.087 um2, thin and thick gates together
+    ("LSUP_X1", [(0.6, 0.13), (0.3, 0.13), (1.8, 0.45), (0.4, 0.40)]),
+])
+def test_input_gate_area_against_the_schematic(drawn, cell, devices):
+    area, slack = hand_count(devices)
+    figures = antenna(drawn[1][cell], "A", "GATE")
+    assert list(figures) == ["Metal1"]
+    assert figures["Metal1"] == pytest.approx(area, abs=slack)
+    assert "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA" in pin_text(drawn[1][cell], "A")
+
+
+def device_drain_area(gds, cell, port):
+    """AS and AD of the devices that klayout's MOS extractor finds with a terminal on port."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(cell), []))
+    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name) for name in ("Activ", "GatPoly", "Cont", "Metal1")}
+    labels = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "labels")
+    gate = layers["Activ"] & layers["GatPoly"]
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    l2n.register(gate, "gate")
+    l2n.register(diffusion, "diffusion")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": diffusion, "G": gate, "P": layers["GatPoly"]})
+
+    for layer in (layers["Metal1"], layers["Cont"], layers["GatPoly"], diffusion):
+        l2n.connect(layer)
+    l2n.connect(layers["Metal1"], labels)
+    l2n.connect(layers["Metal1"], layers["Cont"])
+    l2n.connect(layers["Cont"], layers["GatPoly"])
+    l2n.connect(layers["Cont"], diffusion)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(cell)
+    net = circuit.net_by_name(port)
+    assert net is not None, f"no net {port} in {cell}"
+    area = 0.0
+    for device in circuit.each_device():
+        for terminal, parameter in (("S", "AS"), ("D", "AD")):
+            if device.net_for_terminal(terminal).cluster_id == net.cluster_id:
+                area += device.parameter(parameter)
+    return area
+
+
+def test_output_diffusion_area_against_the_devices(drawn):
+    paths, texts = drawn
+    measured = device_drain_area(paths["INV_X1"], "INV_X1", "Y")
+    assert measured > 0.6
+    assert antenna(texts["INV_X1"], "Y", "DIFF") == {"Metal1": pytest.approx(measured, abs=1e-6)}
+    assert antenna(texts["INV_X1"], "Y", "GATE") == {}
+
+
+def test_only_the_edge_rails_abut(drawn):
+    text = drawn[1]["LSUP_X1"]
+    assert "SHAPE ABUTMENT" not in pin_text(text, "VDD12")
+    for rail in ("VDD33", "VSS"):
+        assert "    SHAPE ABUTMENT ;\n" in pin_text(text, rail)
+
+
+# OPENROAD
+
+def openroad(script, folder):
+    program = shutil.which("openroad")
+    assert program, "openroad is not on PATH"
+    (folder / "run.tcl").write_text(script)
+    run = subprocess.run([program, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    return output
+
+
+def committed_lefs():
+    cells = sorted(path for path in (ROOT / "views" / "lef").glob("*.lef") if path.name != "nuxio_site.lef")
+    assert cells, "no LEF in views/lef"
+    return [KIT_LEF / "sg13g2_tech.lef", ROOT / "views" / "lef" / "nuxio_site.lef", *cells]
+
+
+def test_openroad_reads_the_committed_lef(tmp_path):
+    paths = committed_lefs()
+    output = openroad("".join(f"read_lef {path}\n" for path in paths), tmp_path)
+    assert not re.findall(r"^.*\[(?:WARNING|ERROR)\b.*$", output, re.M)
+    assert output.count("created 1 library cells") == len(paths) - 2
+    assert f"LEF file: {paths[1]}\n" in output
+
+
+def pin_centre(path, port):
+    text = path.read_text()
+    left, bottom, right, top = map(float, re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", pin_text(text, port)).groups())
+    return round((left + right) * 500), round((bottom + top) * 500)
+
+
+def test_check_antennas_uses_the_gate_areas(tmp_path):
+    # a 1500 um Metal1 wire on LSUP_X1's A breaks the cumulative ratio of 200, and a 20 um one on INV_X1's A does not
+    lefs = committed_lefs()
+    views = ROOT / "views" / "lef"
+    wires = {"long": ("u1", views / "LSUP_X1.lef", 1500000), "short": ("u2", views / "INV_X1.lef", 20000)}
+    (x1, y1), (x2, y2) = pin_centre(wires["long"][1], "A"), pin_centre(wires["short"][1], "A")
+    (tmp_path / "tiny.def").write_text(f"""\
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN tiny ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 1510000 10080 ) ;
+COMPONENTS 2 ;
+- u1 LSUP_X1 + PLACED ( 0 0 ) N ;
+- u2 INV_X1 + PLACED ( 0 5040 ) FS ;
+END COMPONENTS
+NETS 2 ;
+- long ( u1 A ) + ROUTED Metal1 ( {x1} {y1} ) ( {x1 + 1500000} * ) ;
+- short ( u2 A ) + ROUTED Metal1 ( {x2} {10080 - y2} ) ( {x2 + 20000} * ) ;
+END NETS
+END DESIGN
+""")
+    script = "".join(f"read_lef {path}\n" for path in lefs) + "read_def tiny.def\ncheck_antennas -report_file antenna.rpt\n"
+    output = openroad(script, tmp_path)
+    assert "Found 1 net violations" in output, output
+    report = (tmp_path / "antenna.rpt").read_text()
+    assert "Net: long" in report and "Net: short" not in report
+    ratio = float(re.search(r"Cumulative area ratio:\s+(\S+)", report)[1])
+    assert ratio == pytest.approx(1500 * 0.16 / antenna(wires["long"][1].read_text(), "A", "GATE")["Metal1"], rel=0.01)
 
 
 # LAYOUT FAULTS

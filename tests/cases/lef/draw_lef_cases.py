@@ -11,6 +11,7 @@ from nuxio.layers import LAYERS  # noqa: E402
 
 HEIGHT = 5040
 EDGES = ("left", "right", "bottom", "top")
+GATE_X = 700
 
 
 class Sketch:
@@ -30,6 +31,21 @@ class Sketch:
         self.box(metal, *box)
         self.box(f"{metal}.pin", *box)
         self.labels.append((f"{metal}.text", name, *at))
+
+    def transistor(self, gate_at, drain_at, poly_gap=None, drain_gap=None):
+        """One gate under a contact at gate_at and its drain under a contact at drain_at.
+
+        With poly_gap the poly pad stops that far right of the gate contact, and with drain_gap
+        the Activ stops that far left of the drain contact.
+        """
+        x, y = gate_at
+        self.box("Cont", x - 80, y - 80, x + 80, y + 80)
+        pad_left = min(x, GATE_X) - 100 if poly_gap is None else x + 80 + poly_gap
+        self.box("GatPoly", pad_left, y - 100, max(x, GATE_X) + 100, y + 100)
+        self.box("GatPoly", GATE_X - 100, y - 100, GATE_X + 100, 3900)
+        x, y = drain_at
+        self.box("Cont", x - 80, y - 80, x + 80, y + 80)
+        self.box("Activ", GATE_X - 250, 3000, x + 130 if drain_gap is None else x - 80 - drain_gap, 3700)
 
     def rails(self):
         self.pin("Metal1", (0, -220, self.width, 220), "VSS", (240, 0))
@@ -53,7 +69,7 @@ class Sketch:
 
 # CLEAN CELLS
 
-def inverter(width=1440, height=HEIGHT, a=(135, 735, 345, 1365), a_at=(240, 1050), name="NXINV"):
+def inverter(width=1440, height=HEIGHT, a=(135, 735, 345, 1365), a_at=(240, 1050), name="NXINV", gate_at=(240, 1050), **gaps):
     sketch = Sketch(name, width, height)
     sketch.rails()
     sketch.pin("Metal1", a, "A", a_at)
@@ -62,6 +78,7 @@ def inverter(width=1440, height=HEIGHT, a=(135, 735, 345, 1365), a_at=(240, 1050
     sketch.box("Metal1", 1095, 4305, 1305, 4600)
     sketch.box("Metal1", 600, 1600, 800, 2200)
     sketch.box("Metal2", 620, 2000, 820, 3000)
+    sketch.transistor(gate_at, (1200, 3300), **gaps)
     return sketch
 
 
@@ -74,6 +91,7 @@ def inverter12(a=(135, 735, 345, 1365), a_at=(240, 1050), metal2=True):
     sketch.pin("Metal3", (570, 2370, 870, 2670), "VDD12", (720, 2520))
     sketch.pin("Metal1", a, "A", a_at)
     sketch.pin("Metal1", (1575, 735, 1785, 4305), "Y", (1680, 2520))
+    sketch.transistor(a_at, (1680, 3300))
     return sketch
 
 
@@ -84,8 +102,24 @@ def filler(name, width):
 
 
 def track_ends():
-    sketch = inverter(a=(135, 315, 345, 525), a_at=(240, 420))
+    sketch = inverter(a=(135, 315, 345, 525), a_at=(240, 420), gate_at=(240, 420))
     sketch.pin("Metal1", (135, 4515, 345, 4725), "A", (240, 4620))
+    return sketch
+
+
+def gate_over_metal2():
+    """A reaches its gate up through Via1, along Metal2 and down to a Metal1 island over the poly contact."""
+    sketch = inverter(gate_at=(240, 2500))
+    sketch.box("Metal1", 135, 2395, 345, 2605)
+    sketch.box("Via1", 145, 960, 335, 1150)
+    sketch.box("Metal2", 140, 955, 340, 2605)
+    sketch.box("Via1", 145, 2405, 335, 2595)
+    return sketch
+
+
+def no_active():
+    sketch = inverter()
+    sketch.shapes = [shape for shape in sketch.shapes if shape[0] != "Activ"]
     return sketch
 
 
@@ -180,6 +214,12 @@ CASES = {
     "clean12": inverter12,
     "clean12_row": lambda: inverter12(a=(135, 735, 1305, 945), a_at=(240, 840)),
     "track_ends": track_ends,
+    "gate_over_metal2": gate_over_metal2,
+    "gate_apart": lambda: inverter(poly_gap=5),
+    "gate_touching": lambda: inverter(poly_gap=0),
+    "drain_apart": lambda: inverter(drain_gap=5),
+    "drain_touching": lambda: inverter(drain_gap=0),
+    "no_active": no_active,
     "tap": lambda: filler("TAP", 480),
     "fill2": lambda: filler("FILL2", 960),
     "width_wide": lambda: inverter(width=1445),
