@@ -58,6 +58,19 @@ A cell that holds sg13_lv devices on VDD12 draws them with the island primitive 
 
 The primitive refuses an island within NW.b1 of any VDD33 NWell it is given, a tie below Act.d, and an opening that leaves less than TGO.f of oxide below it.
 
+## LEF abstracts
+
+nuxio/lef.py writes each cell's LEF from its GDS and CDL. Every signal pin carries the antenna areas that its pin shapes reach in the drawn layout, through Metal1, Cont and GatPoly (and Via1 to Metal3 where a cell routes a signal higher). An input gets ANTENNAGATEAREA, the GatPoly over Activ it reaches, thin and thick gates alike under ANTENNAMODEL OXIDE1, because that is the only oxide model of the kit's tech LEF. An output gets ANTENNADIFFAREA, the Activ outside the gates it reaches. An input that reaches no gate or an output that reaches no diffusion fails the cell.
+
+| cell | pin | LEF figure | from the schematic or the extracted devices |
+|---|---|---|---|
+| INV_X1 | A | ANTENNAGATEAREA 0.834 um2 | 1.0 x 0.45 + 0.96 x 0.40 |
+| INV_X1 | Y | ANTENNADIFFAREA 0.6664 um2 | AD of both devices, 0.34 + 0.3264 |
+| LSUP_X1 | A | ANTENNAGATEAREA 1.087 um2 | 0.6 x 0.13 + 0.3 x 0.13 + 1.8 x 0.45 + 0.4 x 0.40 |
+| LSUP_X1 | Y | ANTENNADIFFAREA 0.374 um2 | 0.17 + 0.204 |
+
+The figures are those of the LEF writer on commit 9b3c26e. Only VDD33 and VSS, the rails on the cell's edges, have SHAPE ABUTMENT. The VDD12 pin of LSUP_X1 lies inside the cell and has none.
+
 ## Characterisation
 
 nuxio/characterize.py runs ngspice, one thread per run, on the netlist that `signoff extract` writes, with the kit's models of the corner. It writes views/lib/nuxio_typ.lib (mos_tt, 3.30 V, 25 C) and views/lib/nuxio_slow.lib (mos_ss, 3.00 V, 125 C), with one voltage_map for each of VDD33, VDD12 and VSS.
