@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,30 +6,9 @@ from pathlib import Path
 from nuxio import cdl, spice
 
 LIMITS = Path("signoff") / "nuxio.limits.toml"
-TRANSISTORS = {
-    "sg13_hv_nmos": ("hv", "nmos"),
-    "sg13_hv_pmos": ("hv", "pmos"),
-    "sg13_lv_nmos": ("lv", "nmos"),
-    "sg13_lv_pmos": ("lv", "pmos"),
-}
 TERMINALS = ("drain", "gate", "source", "bulk")
-KIT_RESISTORS = {"rsil": 3, "rppd": 3, "rhigh": 3}
-KIT_CAPACITORS = {"cap_cmim": 2, "cap_rfcmim": 3}
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*", re.IGNORECASE)
-
-
-class OverstressError(Exception):
-    pass
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    kind: str  # nmos, pmos, resistor or capacitor
-    nets: list
-    line: int
-    oxide: str = ""
+# A schematic that cdl.read refuses cannot be judged, so its error is an overstress error as well.
+OverstressError = cdl.NetlistError
 
 
 @dataclass
@@ -68,76 +46,12 @@ def vdd12_limit(path=LIMITS):
 
 # PARSING
 
-def logical_lines(text):
-    """Lines with their first line number, continuations joined and comments dropped."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        stripped = raw.strip()
-        if not stripped:
-            continue
-        # A continuation joins the line above it even when that is a comment, as the CDL reader joins the header lines.
-        if stripped.startswith("+"):
-            if not lines:
-                raise OverstressError(f"line {number}: continuation with no line before it: {stripped!r}")
-            lines[-1][1].append(stripped[1:])
-        else:
-            lines.append((number, [stripped]))
-    return [(number, " ".join(parts)) for number, parts in lines if not parts[0].startswith("*")]
-
-
-def bare_words(words, number, line):
-    """Words ahead of the first parameter; every word after it must be a parameter too."""
-    for position, word in enumerate(words):
-        if "=" in word:
-            if any("=" not in rest for rest in words[position:]):
-                raise OverstressError(f"line {number} is not understood: {line!r}")
-            return words[:position]
-    return words
-
-
-def device(words, number, line):
-    letter = words[0][0].upper()
-    bare = bare_words(words, number, line)
-    if letter == "M":
-        if len(bare) != 6:
-            raise OverstressError(f"line {number} is not understood: {line!r}")
-        return transistor(bare, number)
-    if letter == "X":
-        if "/" in bare[-2:-1]:
-            bare = bare[:-2] + bare[-1:]
-        if len(bare) < 3:
-            raise OverstressError(f"line {number} is not understood: {line!r}")
-        model = bare[-1].lower()
-        if model in TRANSISTORS:
-            if len(bare) != 6:
-                raise OverstressError(f"line {number} is not understood: {line!r}")
-            return transistor(bare, number)
-        for kind, known in (("resistor", KIT_RESISTORS), ("capacitor", KIT_CAPACITORS)):
-            if model in known:
-                if len(bare) != known[model] + 2:
-                    raise OverstressError(f"line {number} is not understood: {line!r}")
-                return Device(bare[0], bare[-1], kind, bare[1:-1], number)
-        raise OverstressError(f"line {number}: {bare[0]} has the unknown model {bare[-1]}")
-    if letter in "RC":
-        kind, models = ("resistor", KIT_RESISTORS) if letter == "R" else ("capacitor", KIT_CAPACITORS)
-        if len(bare) < 3 or any(not NUMBER.fullmatch(word) and word.lower() not in models for word in bare[3:]):
-            raise OverstressError(f"line {number} is not understood: {line!r}")
-        return Device(bare[0], "", kind, bare[1:3], number)
-    raise OverstressError(f"line {number}: {words[0]} is a device of unknown kind: {line!r}")
-
-
-def transistor(bare, number):
-    model = bare[5]
-    if model.lower() not in TRANSISTORS:
-        raise OverstressError(f"line {number}: {bare[0]} has the unknown model {model}")
-    oxide, kind = TRANSISTORS[model.lower()]
-    return Device(bare[0], model, kind, bare[1:5], number, oxide)
-
-
 def parse(text, name):
     """Ports and devices of the subcircuit NAME, the only one that the text may hold."""
     ports, devices, inside, closed = None, [], False, False
-    for number, line in logical_lines(text):
+    for number, line in cdl.logical_lines(text):
+        if line.startswith("*"):
+            continue
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -151,10 +65,7 @@ def parse(text, name):
         elif head == ".end" and not inside:
             break
         elif inside and not head.startswith("."):
-            found = device(words, number, line)
-            if any(other.name == found.name for other in devices):
-                raise OverstressError(f"line {number}: device {found.name} is given twice")
-            devices.append(found)
+            cdl.add(devices, cdl.device(line, number))
         else:
             raise OverstressError(f"line {number} is not understood: {line!r}")
     if ports is None:

@@ -90,6 +90,19 @@ Two benches of our own judge it under `signoff run`, both driving A with sg13g2_
 
 The flip bench gives each edge a 20 ns window, because a weak core flips late or never. An output that does not cross 50 % within its window is printed as 20 ns, a lower bound, and said so on stderr, so the row fails without a crash.
 
+## Schematics
+
+Each cell's CDL is read by nuxio/cdl.py, for the LEF writer, the characteriser, the Verilog writer and the overstress check alike. It reads the header entries (`*.PININFO`, `*.PINDOMAIN`, `*.PINMAX`, `*.FUNCTION`) and the device lines of the subcircuit, with `+` lines joined to the line above. A device is an M line or an X line of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, an X line of a kit resistor (rsil, rppd, rhigh) or capacitor (cap_cmim, cap_rfcmim), or an R or C line. The reader refuses a file, naming it and the line, for any of these:
+
+- a transistor with other than four terminals before its model, or an unknown model
+- a word among the parameters that is not NAME=VALUE, or a parameter given twice
+- a transistor without w or l
+- a size whose unit is not a SPICE scale (t, g, meg, k, m, u, n, p, f, a) or that is zero or below
+- an m or ng that is not a whole number of 1 or more
+- a device given twice, a control line inside the subcircuit, or a subcircuit without .ENDS
+
+Note that a number must end in its scale. SPICE itself would read w=1.0q as 1.0 m and drop the letter, so such a size is refused rather than passed on. The overstress check reads the extracted netlist with the same device reader.
+
 ## Overstress check
 
 nuxio/overstress.py proves, on a cell's CDL and on its extracted netlist, that every device touching a 3.3 V net at any terminal is sg13_hv. Each port's highest voltage is the `*.PINMAX` entry of the CDL, kept apart from its domain. Every other net gets its highest voltage by propagation to a fixed point: a PMOS channel or a resistor passes the higher side's voltage, an NMOS channel at most the lower of the other side's and its gate's. A net above the highest VDD12 of the corners (1.32 V) is a 3.3 V net. A port without a value, a net left without one, an unknown device and an unparsed line fail the check.
