@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from garbled_cells import GARBLED, assert_refused, cell_folder
 from nuxio import cdl, overstress, spice
 from nuxio.overstress import OverstressError
 
@@ -206,6 +207,37 @@ def test_extracted_netlist_that_cannot_be_read_fails(file, message):
         overstress.check((CASES / file).read_text(), "NXINV", INVERTER, LIMIT)
 
 
+# The extracted netlist is read by the device reader of cdl.py, as the schematic is.
+@pytest.mark.parametrize("file, message", [
+    ("extracted_three_terminals.spice", "NXINV: line 3 is not understood: 'X0 Y A VSS sg13_hv_nmos ad=0.34p"),
+    ("extracted_unknown_unit.spice", "NXINV: line 4: X1 has w=0.96q, which is not a number with a SPICE scale"),
+    ("extracted_value_unknown_unit.spice", "NXINV: line 6 is not understood: 'Cw1 A VSS 5.432e-17q', "
+                                           "because 5.432e-17q is neither a value nor a kit capacitor"),
+])
+def test_extracted_netlist_with_a_garbled_device_line_fails(file, message):
+    with pytest.raises(OverstressError, match=re.escape(message)):
+        overstress.check((CASES / file).read_text(), "NXINV", INVERTER, LIMIT)
+
+
+def test_extracted_netlist_beside_the_garbled_ones_passes():
+    assert check_extracted("extracted/NXINV.spice", INVERTER).violations == []
+
+
+# Without cdl.read ahead of it, the check refuses a garbled schematic by itself.
+@pytest.mark.parametrize("file, message", [
+    ("NXINV_three_terminals", "NXINV: line 7 is not understood: 'MN0 Y A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1', "
+                              "because MN0 has 3 terminals before its model, not 4"),
+    ("NXINV_w_unknown_unit", "NXINV: line 8: MP0 has w=1.0q, which is not a number with a SPICE scale"),
+    ("NXINV_bare_word", "NXINV: line 7 is not understood: 'MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1.0u thick"),
+])
+def test_check_alone_refuses_a_garbled_schematic(file, message):
+    text = (ROOT / "tests" / "cases" / "cdl" / f"{file}.cdl").read_text()
+    with pytest.raises(OverstressError, match=re.escape(message)):
+        overstress.check(text, "NXINV", INVERTER, LIMIT)
+    mended = (ROOT / "tests" / "cases" / "cdl" / f"{file}_mended.cdl").read_text()
+    assert overstress.check(mended, "NXINV", INVERTER, LIMIT).values == INVERTER
+
+
 # COMMAND
 
 def command(capsys, *argv):
@@ -253,6 +285,24 @@ def test_command_with_a_garbled_or_missing_pinmax_fails(capsys, tmp_path, file):
     code, out = command(capsys, "--cdl-dir", str(tmp_path), "--extracted", str(CASES / "extracted"), "NXINV")
     assert code == 1
     assert "PINMAX" in out.err and "pass" not in out.out
+
+
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_with_a_garbled_device_line_fails(capsys, tmp_path, file):
+    cells, path = cell_folder(tmp_path, file)
+    code, out = command(capsys, "--cdl-dir", str(cells), "--extracted", str(CASES / "extracted"), "NXINV")
+    assert code == 1
+    assert out.out.splitlines() == ["NXINV cdl: not judged", "NXINV extracted: not judged"]
+    assert_refused(out.err, path, file)
+
+
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_with_the_line_mended_passes(capsys, tmp_path, file):
+    cells, _ = cell_folder(tmp_path, f"{file}_mended")
+    code, out = command(capsys, "--cdl-dir", str(cells), "--extracted", str(CASES / "extracted"), "NXINV")
+    assert code == 0, out.err
+    assert out.out.splitlines() == ["NXINV cdl: 2 transistors, 3 nets above 1.32 V, pass",
+                                    "NXINV extracted: 2 transistors, 3 nets above 1.32 V, pass"]
 
 
 def test_command_without_the_corners_fails(capsys, tmp_path):
