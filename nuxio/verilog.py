@@ -75,9 +75,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib", default=str(TYPICAL))
     parser.add_argument("--out", default=str(ROOT / "build" / "verilog"))
+    parser.add_argument("--cdl-dir", help="folder of CELL/CELL.cdl (default: the library's cells)")
     args = parser.parse_args(argv)
     try:
-        for path in write(args.cells, args.lib, args.out):
+        for path in write(args.cells, args.lib, args.out, args.cdl_dir):
             print(f"wrote {path}")
     except (VerilogError, liberty.LibertyError, cdl.CdlError) as error:
         print(f"verilog: {error}", file=sys.stderr)

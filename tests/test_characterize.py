@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from garbled_cells import GARBLED, assert_refused, cell_folder
 from inverter_views import inverter_views
 from nuxio import cdl, characterize, liberty, spice, verilog
 from nuxio.characterize import Arc, CharacterizeError
@@ -325,6 +326,30 @@ def test_unknown_corner_fails(tmp_path, capsys):
     assert characterize.main(["--corner", "nocorner", "--out", str(tmp_path), "INV_X1"]) == 1
     assert "corner nocorner" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+# The command has no folder option for the schematics, so cdl.ROOT is pointed at the case's folder.
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_refuses_a_garbled_device_line(tmp_path, capsys, monkeypatch, file):
+    _, path = cell_folder(tmp_path, file)
+    monkeypatch.setattr(cdl, "ROOT", tmp_path)
+    arguments = ["--corner", "typ", "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"), "--workers", "1"]
+    assert characterize.main(arguments + ["NXINV"]) == 1
+    assert_refused(capsys.readouterr().err, path, file)
+    assert not (tmp_path / "lib").exists() and not (tmp_path / "runs").exists()
+
+
+# With the line mended, the command reads the schematic and stops at the missing extracted netlist.
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_reads_the_line_mended(tmp_path, capsys, monkeypatch, file):
+    _, path = cell_folder(tmp_path, f"{file}_mended")
+    monkeypatch.setattr(cdl, "ROOT", tmp_path)
+    monkeypatch.setattr(characterize, "EXTRACTED", tmp_path / "extracted")
+    assert cdl.read("NXINV").devices
+    arguments = ["--corner", "typ", "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"), "--workers", "1"]
+    assert characterize.main(arguments + ["NXINV"]) == 1
+    err = capsys.readouterr().err
+    assert "NXINV: no extracted netlist" in err and str(path) not in err
 
 
 # INV_X1 AT THE TYPICAL CORNER

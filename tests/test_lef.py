@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from garbled_cells import GARBLED, assert_refused, cell_folder
 from nuxio.lef import LefError, build_macro, main, site_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,6 +220,28 @@ def test_command_line_writes_only_clean_cells(gds, tmp_path, capsys):
     assert (out / "NXINV.lef").read_text().split("\n", 1)[1] == EXPECTED_INVERTER
     assert not (out / "NXINV12.lef").exists()
     assert (out / "nuxio_site.lef").read_text() == EXPECTED_SITE
+
+
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_line_refuses_a_garbled_device_line(gds, tmp_path, capsys, file):
+    cells, path = cell_folder(tmp_path, file)
+    gds_dir, out = tmp_path / "gds", tmp_path / "lef"
+    gds_dir.mkdir()
+    shutil.copy(gds["clean"], gds_dir / "NXINV.gds")
+    code = main(["NXINV", "--gds-dir", str(gds_dir), "--cdl-dir", str(cells), "--out", str(out)])
+    assert code == 1
+    assert_refused(capsys.readouterr().err, path, file)
+    assert not (out / "NXINV.lef").exists()
+
+
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_line_writes_the_cell_with_the_line_mended(gds, tmp_path, file):
+    cells, _ = cell_folder(tmp_path, f"{file}_mended")
+    gds_dir, out = tmp_path / "gds", tmp_path / "lef"
+    gds_dir.mkdir()
+    shutil.copy(gds["clean"], gds_dir / "NXINV.gds")
+    assert main(["NXINV", "--gds-dir", str(gds_dir), "--cdl-dir", str(cells), "--out", str(out)]) == 0
+    assert (out / "NXINV.lef").read_text().count("  PIN ") == 4
 
 
 def test_site_text():

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from garbled_cells import GARBLED, assert_refused, cell_folder
 from nuxio import liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,3 +89,21 @@ def test_command_fails(tmp_path, capsys, arguments):
     assert verilog.main(arguments + ["--out", str(tmp_path / "out")]) == 1
     assert capsys.readouterr().err.startswith("verilog: ")
     assert not (tmp_path / "out").exists()
+
+
+# The cases stand in for INV_X1, so that the mended ones find their cell in the committed library.
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_refuses_a_garbled_device_line(tmp_path, capsys, file):
+    cells, path = cell_folder(tmp_path, file, "INV_X1")
+    arguments = ["--lib", str(ROOT / "views" / "lib" / "nuxio_typ.lib"), "--cdl-dir", str(cells), "INV_X1"]
+    assert verilog.main(arguments + ["--out", str(tmp_path / "out")]) == 1
+    assert_refused(capsys.readouterr().err, path, file, "INV_X1")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("file", GARBLED)
+def test_command_writes_the_model_with_the_line_mended(tmp_path, file):
+    cells, _ = cell_folder(tmp_path, f"{file}_mended", "INV_X1")
+    arguments = ["--lib", str(ROOT / "views" / "lib" / "nuxio_typ.lib"), "--cdl-dir", str(cells), "INV_X1"]
+    assert verilog.main(arguments + ["--out", str(tmp_path / "out")]) == 0
+    assert (tmp_path / "out" / "INV_X1.v").read_text() == (ROOT / "views" / "verilog" / "INV_X1.v").read_text()
