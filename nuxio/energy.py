@@ -21,6 +21,8 @@ LEAD_NS = 0.25       # a window opens this long before its input edge
 STEP_NS = 0.002
 TAIL_NS = 0.05       # the run goes on past the last window, where a find at the stop time fails
 SETTLED = 0.1        # output within this share of its swing from a rail at a window's end
+SLEW_LOW = 0.2       # input slew between these shares of the input's swing, as in the Liberty
+SLEW_HIGH = 0.8
 
 
 class EnergyError(spice.SpiceError):
@@ -159,7 +161,7 @@ def domain_volts(corner):
     return {"VDD33": corner.vdd33, "VDD12": corner.vdd12}
 
 
-def deck(dut, driver, corner, includes, netlist_text, load_ff, half_period_ns=HALF_PERIOD_NS):
+def deck(dut, driver, corner, includes, netlist_text, load_ff, half_period_ns=HALF_PERIOD_NS, input_slew=False):
     volts = domain_volts(corner)
     switching = dut.switching
     input_volts = volts[dut.inputs[switching]]
@@ -213,6 +215,11 @@ def deck(dut, driver, corner, includes, netlist_text, load_ff, half_period_ns=HA
         control.append(f"meas tran delay_{window} trig v(dut_in) val={input_volts / 2:g} td={start:g}n cross=1 "
                        f"targ v(dut_out) val={output_volts / 2:g} td={start:g}n cross=1")
         expected += [f"out_{window}", f"delay_{window}"]
+        if input_slew:
+            # Both levels at cross=1, so a falling input gives a negative time; figures() names the edge by its sign.
+            control.append(f"meas tran slew_{window} trig v(dut_in) val={SLEW_LOW * input_volts:g} td={start:g}n "
+                           f"cross=1 targ v(dut_in) val={SLEW_HIGH * input_volts:g} td={start:g}n cross=1")
+            expected.append(f"slew_{window}")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", expected
 
@@ -239,7 +246,18 @@ def figures(values, dut, output_volts):
     found["driver_fj"] = (values["e_driver_first"] + values["e_driver_second"]) / 2 * 1e15
     found["delay_rise_ns"] = values[f"delay_{rise}"] * 1e9
     found["delay_fall_ns"] = values[f"delay_{fall}"] * 1e9
+    if "slew_first" in values:
+        found.update(input_slews(values, dut))
     return found
+
+
+def input_slews(values, dut):
+    """Slew at the cell's input in ns, 20 to 80 %, named by the input's edge."""
+    slews = {window: values[f"slew_{window}"] for window in ("first", "second")}
+    if (slews["first"] > 0) == (slews["second"] > 0) or 0 in slews.values():
+        raise EnergyError(f"{dut.cell}: input {dut.switching} did not rise in one window and fall in the other")
+    rise, fall = ("first", "second") if slews["first"] > 0 else ("second", "first")
+    return {"input_rise_ns": slews[rise] * 1e9, "input_fall_ns": -slews[fall] * 1e9}
 
 
 # RUNS
@@ -258,7 +276,7 @@ def read_netlists(netlists):
 
 def simulate(dut, driver, corner, paths, netlist_text, folder, load_ff, header=None, spiceinit=None):
     includes = corner_lines(corner, header) + [f".include {path}" for path in paths]
-    text, expected = deck(dut, driver, corner, includes, netlist_text, load_ff)
+    text, expected = deck(dut, driver, corner, includes, netlist_text, load_ff, input_slew=True)
     values = spice.run(text, folder, expected, spiceinit=spiceinit)
     return figures(values, dut, domain_volts(corner)[dut.output_domain])
 

@@ -175,6 +175,29 @@ def test_output_that_does_not_switch_fails():
         energy.figures(values(3.3, 3.3), energy.cell_pins("INV_X1"), 3.3)
 
 
+@pytest.mark.parametrize("first, second, rise, fall", [(-32e-12, 58e-12, 0.058, 0.032), (41e-12, -27e-12, 0.041, 0.027)])
+def test_input_slew_is_named_by_its_sign(first, second, rise, fall):
+    found = energy.figures(dict(values(3.3, 0.0), slew_first=first, slew_second=second),
+                           energy.cell_pins("INV_X1"), 3.3)
+    assert found["input_rise_ns"] == pytest.approx(rise) and found["input_fall_ns"] == pytest.approx(fall)
+
+
+@pytest.mark.parametrize("first, second", [(32e-12, 58e-12), (-32e-12, -58e-12), (0.0, 58e-12)])
+def test_input_that_moves_one_way_in_both_windows_fails(first, second):
+    with pytest.raises(energy.EnergyError, match="did not rise in one window and fall in the other"):
+        energy.figures(dict(values(3.3, 0.0), slew_first=first, slew_second=second),
+                       energy.cell_pins("INV_X1"), 3.3)
+
+
+def test_deck_measures_the_input_slew_between_20_and_80_percent(typ):
+    dut = energy.read_pins(PINS, "NXLSUP")
+    text, expected = energy.deck(dut, energy.driver_pins("VDD12"), typ, [], NETLIST_PORTS, 10, input_slew=True)
+    assert "meas tran slew_first trig v(dut_in) val=0.24 td=0.25n cross=1 targ v(dut_in) val=0.96 td=0.25n cross=1" in text
+    assert "slew_first" in expected and "slew_second" in expected
+    plain, expected = energy.deck(dut, energy.driver_pins("VDD12"), typ, [], NETLIST_PORTS, 10)
+    assert "slew_" not in plain and "slew_first" not in expected
+
+
 # NGSPICE OUTPUT
 
 def measure_fake(tmp_path, typ):
@@ -187,6 +210,15 @@ def test_ngspice_output_is_read(fake_ngspice, tmp_path, typ):
     fake_ngspice((CASES / "inv_x1_typ.out").read_text())
     found = measure_fake(tmp_path, typ)
     assert found["vdd33_rise_fj"] == pytest.approx(140.275) and found["delay_fall_ns"] == pytest.approx(0.06166, rel=1e-3)
+    assert found["input_rise_ns"] == pytest.approx(0.05758, rel=1e-3)
+    assert found["input_fall_ns"] == pytest.approx(0.03230, rel=1e-3)
+
+
+def test_missing_input_slew_measure_fails(fake_ngspice, tmp_path, typ):
+    text = (CASES / "inv_x1_typ.out").read_text()
+    fake_ngspice("\n".join(line for line in text.splitlines() if not line.startswith("slew_second")))
+    with pytest.raises(spice.SpiceError, match="no value for slew_second"):
+        measure_fake(tmp_path, typ)
 
 
 def test_empty_ngspice_output_fails(fake_ngspice, tmp_path, typ):
@@ -293,7 +325,9 @@ def test_command_bench_prints_every_figure(signoff_environment, capsys):
         found[match.group(1)] = float(match.group(2))
     names = ["vdd33_rise_fj", "vdd33_fall_fj", "vdd33_fj", "driver_fj", "delay_rise_ns", "delay_fall_ns",
              "kit_inv_vdd12_fj", "kit_inv_driver_fj", "kit_levelup_vdd33_fj", "kit_levelup_vdd12_fj",
-             "kit_levelup_driver_fj", "kit_levelup_delay_rise_ns", "kit_levelup_delay_fall_ns"]
+             "kit_levelup_driver_fj", "kit_levelup_delay_rise_ns", "kit_levelup_delay_fall_ns",
+             "input_rise_ns", "input_fall_ns", "kit_inv_delay_rise_ns", "kit_inv_delay_fall_ns",
+             "kit_inv_input_rise_ns", "kit_inv_input_fall_ns"]
     assert all(name in found for name in names)
     assert 300 < found["kit_levelup_vdd33_fj"] < 500
     deck = (Path(signoff_environment["SIGNOFF_DIR"]) / "dut" / "deck.sp").read_text()
