@@ -61,7 +61,8 @@ build/extracted/sg13g2_inv_1.spice:
 	signoff extract signoff/nuxio.toml sg13g2_inv_1
 
 # Datasheets read the committed Liberty, so run them after make views.
-datasheets: $(EXTRACTED) build/extracted/sg13g2_inv_1.spice
+datasheets: $(GDS) $(EXTRACTED) build/extracted/sg13g2_inv_1.spice
+	$(PYTHON) -m nuxio.pictures --out doc/datasheets/pictures $(CELLS)
 	$(PYTHON) -m nuxio.datasheet --workers $(JOBS) $(CELLS)
 
 # Sizing studies of LSUP_X1: on its schematic over both cores, and on the drawn cell

@@ -1,16 +1,27 @@
+import re
+import subprocess
+import tomllib
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from nuxio import datasheet, liberty
+from nuxio import datasheet, liberty, pictures, spice
+from nuxio.layers import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 LIBRARIES = {name: liberty.read(ROOT / "views" / "lib" / f"nuxio_{name}.lib") for name in datasheet.CORNERS}
+TABLE = spice.corners()
+SVG = "{http://www.w3.org/2000/svg}"
 
 FIGURES = {"vdd33_rise_fj": 140.0, "vdd33_fall_fj": -5.0, "vdd33_fj": 67.5, "driver_fj": 35.0,
            "kit_inv_vdd12_fj": 9.0, "kit_levelup_vdd33_fj": 390.0, "kit_levelup_vdd12_fj": 9.4,
            "delay_rise_ns": 0.105, "delay_fall_ns": 0.062, "kit_levelup_delay_rise_ns": 0.61,
-           "kit_levelup_delay_fall_ns": 0.644}
+           "kit_levelup_delay_fall_ns": 0.644, "input_rise_ns": 0.058, "input_fall_ns": 0.032,
+           "kit_inv_delay_rise_ns": 0.047, "kit_inv_delay_fall_ns": 0.044, "kit_inv_input_rise_ns": 0.026,
+           "kit_inv_input_fall_ns": 0.021}
 ENERGIES = {("INV_X1", "typ"): FIGURES, ("INV_X1", "slow"): dict(FIGURES, vdd33_fj=56.1)}
 
 
@@ -40,8 +51,28 @@ def test_missing_energy_figure_fails():
 
 def test_energy_report_lists_each_corner():
     page = datasheet.energy_page(["INV_X1", "TAP"], ENERGIES, LIBRARIES, "commit abc1234")
-    assert "| INV_X1 | typ | 10 | 0.105 / 0.062 | 67.5 | none | 35.0 | 9.0 | 390.0 / 9.4 | 0.610 / 0.644 |" in page
+    assert "| INV_X1 | typ | 67.5 | none | 35.0 | 9.0 | 390.0 / 9.4 |" in page
     assert "| INV_X1 | slow |" in page and "| TAP |" not in page
+
+
+def test_energy_report_puts_the_kit_inverter_delay_beside_each_row():
+    page = datasheet.energy_page(["INV_X1"], ENERGIES, LIBRARIES, "commit abc1234")
+    header = next(line for line in page.splitlines() if line.startswith("| cell | corner | load (fF) |"))
+    columns = [cell.strip() for cell in header.strip("|").split("|")]
+    assert "sg13g2_inv_1, delay rise / fall (ns)" in columns and "input slew rise / fall (ns)" in columns
+    row = next(line for line in page.splitlines() if line.startswith("| INV_X1 | typ | 10 |"))
+    values = [cell.strip() for cell in row.strip("|").split("|")]
+    assert values[columns.index("sg13g2_inv_1, delay rise / fall (ns)")] == "0.047 / 0.044"
+    assert values[columns.index("input slew rise / fall (ns)")] == "0.058 / 0.032"
+    assert values[columns.index("delay rise / fall (ns)")] == "0.105 / 0.062"
+    assert "ideal ramp of 100 ps" in page
+
+
+def test_energy_report_without_the_kit_inverter_delay_fails():
+    broken = {key: {name: value for name, value in figures.items() if name != "kit_inv_delay_fall_ns"}
+              for key, figures in ENERGIES.items()}
+    with pytest.raises(KeyError):
+        datasheet.energy_page(["INV_X1"], broken, LIBRARIES, "commit abc1234")
 
 
 def test_missing_lef_fails(tmp_path):
@@ -52,6 +83,24 @@ def test_missing_lef_fails(tmp_path):
 def test_commit_outside_git_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="cannot read the commit"):
         datasheet.run_name(tmp_path)
+
+
+def test_commit_leaves_out_changes_to_the_generated_files_only(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=nuxio test", "-c", "user.email=test@nuxio.invalid", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "doc" / "datasheets").mkdir(parents=True)
+    (tmp_path / "doc" / "datasheets" / "INV_X1.md").write_text("old\n")
+    (tmp_path / "cell.py").write_text("old\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-qm", "first")
+    (tmp_path / "doc" / "datasheets" / "INV_X1.md").write_text("new\n")
+    assert "uncommitted" not in datasheet.run_name(tmp_path, datasheet.GENERATED)
+    assert "uncommitted" in datasheet.run_name(tmp_path)
+    (tmp_path / "cell.py").write_text("new\n")
+    assert "uncommitted" in datasheet.run_name(tmp_path, datasheet.GENERATED)
 
 
 def test_flip_section_only_for_a_level_shifter():
@@ -66,3 +115,316 @@ def test_flip_section_only_for_a_level_shifter():
     inverter = datasheet.cell_page("INV_X1", LIBRARIES, ENERGIES, {"INV_X1": 0.235}, {"INV_X1": 2}, "commit abc1234",
                                    flips)
     assert "## Flip" not in inverter
+
+
+# CORNERS
+
+def corner_table(page):
+    start = page.index("| corner | process |")
+    rows = page[start:].split("\n\n")[0].splitlines()[2:]
+    return [[cell.strip() for cell in row.strip("|").split("|")] for row in rows]
+
+
+def lsup_page(flips=None, missed=None):
+    energies = {("LSUP_X1", corner): dict(FIGURES, vdd12_rise_fj=-0.1, vdd12_fall_fj=8.8, vdd12_fj=4.4)
+                for corner in datasheet.CORNERS}
+    return datasheet.cell_page("LSUP_X1", LIBRARIES, energies, {"LSUP_X1": 6.1}, {"LSUP_X1": 10},
+                               "commit abc1234", flips, TABLE, missed)
+
+
+FLIPS = {("LSUP_X1", corner): ({"delay_rise_ns": 0.38, "delay_fall_ns": 0.61, "delay_ns": 0.61}, [])
+         for corner in datasheet.FLIP_CORNERS}
+
+
+@pytest.mark.parametrize("cell, names", [("INV_X1", ["typ", "slow", "fast"]),
+                                         ("LSUP_X1", ["typ", "slow", "cold", "skew", "fast"])])
+def test_corner_table_follows_the_limits_file(cell, names):
+    with open(ROOT / "signoff" / "nuxio.limits.toml", "rb") as handle:
+        limits = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    if cell == "LSUP_X1":
+        page = lsup_page(FLIPS)
+    else:
+        page = datasheet.cell_page(cell, LIBRARIES, ENERGIES, {cell: 0.2}, {cell: 2}, "commit abc1234", None, TABLE)
+    rows = corner_table(page)
+    assert [row[0] for row in rows] == names
+    for name, process, vdd33, vdd12, temperature in rows:
+        entry = limits[name]
+        assert process == entry["process"]
+        assert float(vdd33) == entry["vdd"] and float(vdd12) == entry["params"]["vdd12"]
+        assert float(temperature) == entry["temp"]
+
+
+def test_corner_missing_from_the_limits_fails():
+    table = {name: corner for name, corner in TABLE.items() if name != "fast"}
+    with pytest.raises(datasheet.DatasheetError, match="no corner fast"):
+        datasheet.sheet_corners("INV_X1", None, table)
+
+
+# LEAKAGE UNIT
+
+def test_leakage_power_of_1_2_nw_at_1_2_v_is_1_na():
+    library = LIBRARIES["typ"]
+    assert datasheet.leakage_na(1.2, "VDD12", library, TABLE["typ"]) == pytest.approx(1.0)
+    assert datasheet.leakage_na(1.2, "VDD33", library, TABLE["typ"]) == pytest.approx(1.2 / 3.3)
+
+
+def test_liberty_row_in_na_by_its_own_supply():
+    page = lsup_page(FLIPS)
+    assert "| corner | input state | supply | leakage (nA) |" in page and "(pW)" not in page
+    for corner, supply, volts in [("typ", "VDD12", 1.2), ("slow", "VDD12", 1.08), ("slow", "VDD33", 3.0)]:
+        groups = LIBRARIES[corner].one("cell", "LSUP_X1").all("leakage_power")
+        power = next(group.number("value") for group in groups
+                     if group.attributes["when"] == "!A" and group.attributes["related_pg_pin"] == supply)
+        assert f"| {corner} | !A | {supply} | {power / volts:.3g} |" in page
+
+
+def test_swapped_supply_voltage_in_the_liberty_fails():
+    text = (ROOT / "views" / "lib" / "nuxio_typ.lib").read_text()
+    swapped = text.replace("voltage_map (VDD33, 3.3);", "voltage_map (VDD33, 1.2);").replace(
+        "voltage_map (VDD12, 1.2);", "voltage_map (VDD12, 3.3);")
+    assert swapped != text
+    with pytest.raises(datasheet.DatasheetError, match="maps VDD12 to 3.3 V, the corner gives it 1.2 V"):
+        datasheet.leakage_na(1.2, "VDD12", liberty.parse(swapped), TABLE["typ"])
+
+
+def test_leakage_in_picowatts_is_converted():
+    text = (ROOT / "views" / "lib" / "nuxio_typ.lib").read_text().replace('"1nW"', '"1pW"')
+    assert datasheet.leakage_na(1200, "VDD12", liberty.parse(text), TABLE["typ"]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("unit", ['"1 nJ"', '"3nW"', '""'])
+def test_garbled_leakage_unit_fails(unit):
+    text = (ROOT / "views" / "lib" / "nuxio_typ.lib").read_text().replace('"1nW"', unit)
+    with pytest.raises(datasheet.DatasheetError, match="not a power unit"):
+        datasheet.leakage_na(1.2, "VDD12", liberty.parse(text), TABLE["typ"])
+
+
+def test_supply_without_a_voltage_map_fails():
+    text = (ROOT / "views" / "lib" / "nuxio_typ.lib").read_text().replace("voltage_map (VDD12, 1.2);", "")
+    with pytest.raises(datasheet.DatasheetError, match="no voltage_map for VDD12"):
+        datasheet.leakage_na(1.2, "VDD12", liberty.parse(text), TABLE["typ"])
+
+
+# NEGATIVE ENERGY
+
+def test_negative_energy_is_explained():
+    assert "charge returned to the supply through coupling" in lsup_page(FLIPS)
+    positive = {key: dict(figures, vdd33_fall_fj=0.04) for key, figures in ENERGIES.items()}
+    page = datasheet.cell_page("INV_X1", LIBRARIES, positive, {"INV_X1": 0.2}, {"INV_X1": 2}, "commit abc1234")
+    assert "charge returned" not in page and "| -0.0 |" not in page
+
+
+# SPECIFICATION ROWS MISSED
+
+def missed(pending, flips=FLIPS, energies=None, config=datasheet.CONFIG):
+    energies = energies or {("LSUP_X1", corner): dict(FIGURES, vdd12_fj=4.4) for corner in datasheet.CORNERS}
+    return datasheet.missed_rows(["INV_X1", "LSUP_X1", "TAP"], energies, flips, {"LSUP_X1": 6.1}, pending, config)
+
+
+def test_missed_row_is_named_with_its_limit_and_the_sheet_figure():
+    rows = missed(CASES / "pending_missed")
+    assert rows["INV_X1"] == [] and rows["TAP"] == []
+    by_name = {row.name: row for row in rows["LSUP_X1"]}
+    assert list(by_name) == ["lsup_x1_delay_typ", "lsup_x1_delay_slow", "lsup_x1_area"]
+    typical = by_name["lsup_x1_delay_typ"]
+    assert typical.limit == "at most 0.5 ns" and typical.corners == ["typ"]
+    assert typical.measured == "0.610 ns at typ, past the limit (lsup_x1_timing bench)"
+    area = by_name["lsup_x1_area"]
+    assert area.limit == "at most 40 um2"
+    assert area.measured == "from the pending list: LSUP_X1 takes 19 sites against 40 um2"
+    page = lsup_page(FLIPS, rows)
+    assert "| lsup_x1_delay_typ | lsup_x1_timing.delay_ns | at most 0.5 ns | typ | 0.610 ns at typ" in page
+    assert "| lsup_x1_area | LSUP_X1.area_um2 | at most 40 um2 |" in page
+
+
+@pytest.mark.parametrize("delay, past", [(0.501, True), (0.5, False)])
+def test_sheet_figure_just_past_the_limit(delay, past):
+    flips = {("LSUP_X1", "typ"): ({"delay_rise_ns": 0.3, "delay_fall_ns": delay, "delay_ns": delay}, [])}
+    row = next(row for row in missed(CASES / "pending_missed", flips)["LSUP_X1"] if row.name == "lsup_x1_delay_typ")
+    assert ("past the limit" in row.measured) == past
+
+
+@pytest.mark.parametrize("cold, skew, expected", [(1.3, 0.9, "greatest 1.300 ns at cold"),
+                                                   (0.9, 1.3, "greatest 1.300 ns at skew")])
+def test_greatest_figure_over_the_row_corners(cold, skew, expected):
+    flips = dict(FLIPS)
+    flips[("LSUP_X1", "cold")] = ({"delay_rise_ns": cold, "delay_fall_ns": 0.5, "delay_ns": cold}, [])
+    flips[("LSUP_X1", "skew")] = ({"delay_rise_ns": skew, "delay_fall_ns": 0.5, "delay_ns": skew}, [])
+    row = next(row for row in missed(CASES / "pending_missed", flips)["LSUP_X1"] if row.name == "lsup_x1_delay_slow")
+    assert row.measured == f"{expected}, past the limit (lsup_x1_timing bench)"
+
+
+@pytest.mark.parametrize("typical, slow, expected", [(40.0, 50.0, "least 40.0 fJ at typ"),
+                                                      (50.0, 40.0, "least 40.0 fJ at slow")])
+def test_least_figure_against_a_lower_limit(typical, slow, expected):
+    energies = {("INV_X1", "typ"): dict(FIGURES, vdd33_fj=typical), ("INV_X1", "slow"): dict(FIGURES, vdd33_fj=slow)}
+    rows = missed(CASES / "pending_floor", energies=energies, config=CASES / "floor.toml")
+    assert rows["INV_X1"][0].limit == "at least 45 fJ"
+    assert rows["INV_X1"][0].measured == f"{expected}, past the limit (inv_x1_energy bench)"
+
+
+def test_row_at_a_corner_the_sheet_does_not_run_quotes_the_reason():
+    flips = {key: value for key, value in FLIPS.items() if key[1] != "skew"}
+    row = next(row for row in missed(CASES / "pending_missed", flips)["LSUP_X1"] if row.name == "lsup_x1_delay_slow")
+    assert row.measured.startswith("from the pending list: the slowest edge")
+
+
+def test_bench_without_the_row_figure_fails():
+    flips = {key: ({"delay_rise_ns": 0.3, "delay_fall_ns": 0.6}, []) for key in FLIPS}
+    with pytest.raises(datasheet.DatasheetError, match="gave no delay_ns at typ"):
+        missed(CASES / "pending_missed", flips)
+
+
+def test_pending_row_naming_an_unknown_spec_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="nuxio:spec:lsup_x1_delay_never names no specification row"):
+        missed(CASES / "pending_unknown")
+
+
+def test_pending_row_without_a_reason_fails():
+    with pytest.raises(datasheet.DatasheetError, match="line 1: a pending row needs"):
+        missed(CASES / "pending_no_reason")
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no pending list"):
+        missed(tmp_path / "pending")
+
+
+def test_pending_list_is_read_at_each_call(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("nuxio:spec:lsup_x1_delay_typ  the fall delay is past the limit\n")
+    assert [row.name for row in missed(pending)["LSUP_X1"]] == ["lsup_x1_delay_typ"]
+    pending.write_text("# every row closed\n")
+    assert missed(pending)["LSUP_X1"] == []
+
+
+def test_sheet_without_a_missed_row_says_so():
+    page = datasheet.cell_page("INV_X1", LIBRARIES, ENERGIES, {"INV_X1": 0.2}, {"INV_X1": 2}, "commit abc1234",
+                               None, TABLE, {"INV_X1": []})
+    assert "holds no row of the specification against INV_X1" in page
+
+
+# PICTURES
+
+def kit_colours():
+    """Fill colour of each layer in the kit's layer properties, read here apart from nuxio.pictures."""
+    path = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    found = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        found.setdefault(entry.findtext("source"), entry.findtext("fill-color"))
+    return found
+
+
+def gds_file(cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not path.is_file():
+        pytest.fail(f"build/gds/{cell}.gds is missing; make gds builds it")
+    return path
+
+
+@pytest.mark.parametrize("cell", ["INV_X1", "LSUP_X1", "FILL1"])
+def test_layout_picture_holds_every_pin_and_drawn_layer(cell):
+    layout = db.Layout()
+    layout.read(str(gds_file(cell)))
+    drawn = {f"{layout.get_info(index).layer}/0" for index in layout.layer_indexes()
+             if layout.get_info(index).datatype == 0 and not layout.top_cell().bbox_per_layer(index).empty()}
+    text = pictures.layout_svg(cell, "commit abc1234")
+    assert text.splitlines()[0].startswith("<!-- Generated by nuxio/pictures.py")
+    assert len(text) < 20000
+    root = ElementTree.fromstring(text)
+    labels = {element.text for element in root.iter(f"{SVG}text")}
+    assert set(datasheet.cdl.read(cell).ports) <= labels
+    colours = kit_colours()
+    groups = {group.get("fill"): len(group.findall(f"{SVG}path"))
+              for group in root.iter(f"{SVG}g") if group.get("fill")}
+    for source in drawn:
+        assert groups.get(colours[source], 0) >= 1, f"no polygon in the colour of {source}"
+    for group in root.iter(f"{SVG}g"):
+        for path in group.findall(f"{SVG}path"):
+            for number in re.findall(r"-?\d+(?:\.\d+)?", path.get("d")):
+                assert round(float(number) * 1000) % 5 == 0
+
+
+def test_layout_picture_merges_each_layer():
+    root = ElementTree.fromstring(pictures.layout_svg("INV_X1", "commit abc1234"))
+    metal = next(group for group in root.iter(f"{SVG}g") if group.get("id") == "Metal1")
+    # The rails, A and Y are four separate Metal1 polygons, each pin shape merged into its metal.
+    assert len(metal.findall(f"{SVG}path")) == 4
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(pictures.PictureError, match="does not exist"):
+        pictures.layout_svg("INV_X1", "commit abc1234", tmp_path)
+
+
+def test_layout_without_a_pin_label_fails(tmp_path):
+    layout = db.Layout()
+    layout.read(str(gds_file("INV_X1")))
+    index = layout.find_layer(*LAYERS["Metal1.text"])
+    for shape in list(layout.top_cell().shapes(index).each()):
+        if shape.is_text() and shape.text_string == "Y":
+            layout.top_cell().shapes(index).erase(shape)
+    layout.write(str(tmp_path / "INV_X1.gds"))
+    with pytest.raises(pictures.PictureError, match="no label for pin Y"):
+        pictures.layout_svg("INV_X1", "commit abc1234", tmp_path)
+
+
+def test_layer_outside_the_stack_fails(tmp_path):
+    layout = db.Layout()
+    layout.read(str(gds_file("INV_X1")))
+    layout.top_cell().shapes(layout.layer(126, 0)).insert(db.Box(0, 0, 480, 480))
+    layout.write(str(tmp_path / "INV_X1.gds"))
+    with pytest.raises(pictures.PictureError, match="layer 126/0 holds shapes but has no place"):
+        pictures.layout_svg("INV_X1", "commit abc1234", tmp_path)
+
+
+def test_layer_without_a_kit_colour_fails():
+    colours = {key: value for key, value in pictures.layer_colours().items() if key != LAYERS["NWell"]}
+    with pytest.raises(pictures.PictureError, match="give NWell .31/0. no colour"):
+        pictures.layout_svg("INV_X1", "commit abc1234", colours=colours)
+
+
+def test_missing_layer_properties_fail(tmp_path):
+    with pytest.raises(pictures.PictureError, match="no layer properties file"):
+        pictures.layer_colours(tmp_path / "sg13g2.lyp")
+
+
+def test_delay_picture_reads_the_liberty_at_the_datasheet_slew():
+    series = pictures.arc_series("LSUP_X1", LIBRARIES, 0.25)
+    assert list(series) == ["A to Y"]
+    timing = LIBRARIES["slow"].one("cell", "LSUP_X1").one("pin", "Y").one("timing")
+    points = dict(series["A to Y"][("slow", "fall")])
+    assert points[10.0] == pytest.approx(liberty.lookup(timing.one("cell_fall"), 0.25, 0.01))
+    assert sorted(series["A to Y"]) == sorted((corner, edge) for corner in ("typ", "slow") for edge in ("rise", "fall"))
+    text = pictures.delay_svg("LSUP_X1", LIBRARIES, "commit abc1234")
+    assert text.splitlines()[0].startswith("<!-- Generated by nuxio/pictures.py")
+    root = ElementTree.fromstring(text)
+    assert len([line for line in root.iter(f"{SVG}polyline")]) == 4
+
+
+def test_cell_without_arcs_has_no_delay_picture():
+    assert pictures.delay_svg("TAP", LIBRARIES, "commit abc1234") is None
+
+
+def test_liberty_without_the_cell_fails():
+    text = (ROOT / "views" / "lib" / "nuxio_slow.lib").read_text().replace("cell (LSUP_X1)", "cell (LSUP_X9)")
+    libraries = dict(LIBRARIES, slow=liberty.parse(text))
+    with pytest.raises(pictures.PictureError, match="the slow Liberty holds no cell LSUP_X1"):
+        pictures.delay_svg("LSUP_X1", libraries, "commit abc1234")
+
+
+@pytest.mark.parametrize("span, step", [(60, 20), (0.8, 0.2), (1.8, 0.5), (0.09, 0.02)])
+def test_axis_step(span, step):
+    assert pictures.nice_step(span) == pytest.approx(step)
+
+
+def test_sheet_refers_to_its_pictures():
+    page = lsup_page(FLIPS)
+    assert "(pictures/LSUP_X1_layout.svg)" in page and "(pictures/LSUP_X1_delay.svg)" in page
+    tap = datasheet.cell_page("TAP", LIBRARIES, {}, {"TAP": 0.0}, {"TAP": 0}, "commit abc1234")
+    assert "(pictures/TAP_layout.svg)" in tap and "_delay.svg" not in tap
+
+
+def test_datasheet_without_its_pictures_fails(tmp_path, capsys):
+    assert datasheet.main(["INV_X1", "--out", str(tmp_path)]) == 1
+    assert "no picture INV_X1_layout.svg, INV_X1_delay.svg" in capsys.readouterr().err
