@@ -119,7 +119,7 @@ Run the tests (rule table, rule cases against the kit's deck, drawing primitives
 
     make test
 
-`make views` refreshes the committed LEF, Liberty and Verilog in views/ from a build, `make datasheets` writes doc/datasheets and doc/energy.md from the committed Liberty and fresh runs of the energy and leakage benches, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
+`make views` refreshes the committed LEF, Liberty and Verilog in views/ from a build, `make datasheets` writes doc/datasheets and doc/energy.md from the committed Liberty and fresh runs of the energy, flip and leakage benches, with the layout and delay pictures of nuxio/pictures.py in doc/datasheets/pictures, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
 
 ## Energy bench
 
@@ -136,6 +136,7 @@ nuxio/energy.py measures the energy per transition that a cell draws from each o
 | vdd12_rise_fj, vdd12_fall_fj, vdd12_fj | the same from VDD12, for a cell with a VDD12 pin |
 | driver_fj | energy from the driver's supply, mean of both edges |
 | delay_rise_ns, delay_fall_ns | input 50% to output 50%, each in its own domain |
+| input_rise_ns, input_fall_ns | slew at the cell's input, 20 to 80 % of the input's domain, that the delays belong to |
 | kit_inv_* | the same figures for sg13g2_inv_1 on VDD12, driven by sg13g2_inv_1 |
 | kit_levelup_* | the same figures for sg13g2_LevelUp, driven by sg13g2_inv_1 |
 
@@ -150,7 +151,7 @@ The library is judged by the `signoff` command, which the project needs on the m
 | path | contents |
 |---|---|
 | rules/ | rule table sg13g2.toml and its transcriber |
-| nuxio/ | drawing primitives, rule table reader, LEF writer, characteriser, Liberty reader, Verilog and datasheet writers, energy, leakage and flip benches, overstress check, sizing studies |
+| nuxio/ | drawing primitives, rule table reader, LEF writer, characteriser, Liberty reader, Verilog and datasheet writers, datasheet pictures, energy, leakage and flip benches, overstress check, sizing studies |
 | cells/CELL/ | schematic (CDL) and layout script of one cell |
 | views/ | committed LEF, Liberty (nuxio_typ.lib, nuxio_slow.lib) and Verilog, equal to a fresh build |
 | tests/ | unit tests; tests/cases/ holds the inputs we write, tests/faults/ the planted faults |
