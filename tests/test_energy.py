@@ -175,7 +175,8 @@ def test_output_that_does_not_switch_fails():
         energy.figures(values(3.3, 3.3), energy.cell_pins("INV_X1"), 3.3)
 
 
-@pytest.mark.parametrize("first, second, rise, fall", [(-32e-12, 58e-12, 0.058, 0.032), (41e-12, -27e-12, 0.041, 0.027)])
+@pytest.mark.parametrize("first, second, rise, fall", [(-32e-12, 58e-12, 0.058, 0.032),
+                                                       (41e-12, -27e-12, 0.041, 0.027)])
 def test_input_slew_is_named_by_its_sign(first, second, rise, fall):
     found = energy.figures(dict(values(3.3, 0.0), slew_first=first, slew_second=second),
                            energy.cell_pins("INV_X1"), 3.3)
@@ -192,7 +193,8 @@ def test_input_that_moves_one_way_in_both_windows_fails(first, second):
 def test_deck_measures_the_input_slew_between_20_and_80_percent(typ):
     dut = energy.read_pins(PINS, "NXLSUP")
     text, expected = energy.deck(dut, energy.driver_pins("VDD12"), typ, [], NETLIST_PORTS, 10, input_slew=True)
-    assert "meas tran slew_first trig v(dut_in) val=0.24 td=0.25n cross=1 targ v(dut_in) val=0.96 td=0.25n cross=1" in text
+    assert ("meas tran slew_first trig v(dut_in) val=0.24 td=0.25n cross=1 "
+            "targ v(dut_in) val=0.96 td=0.25n cross=1") in text
     assert "slew_first" in expected and "slew_second" in expected
     plain, expected = energy.deck(dut, energy.driver_pins("VDD12"), typ, [], NETLIST_PORTS, 10)
     assert "slew_" not in plain and "slew_first" not in expected
