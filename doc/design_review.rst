@@ -189,3 +189,73 @@ The figures of the covering runs come from ``signoff run signoff/nuxio.toml -v``
      - may break the block around the shifters
      - The island keeps its bottom at least 0.9 um (half of NW.b1) above the bottom edge, next to the top limit of finding 14 (island top at most 2.89 um).
      - Not built yet. It comes with the island primitive of LSUP_X1, whose abutment check meets the cell above and below itself (pending ``cells:LSUP_X1``).
+
+Findings on the first landed cells
+----------------------------------
+
+Findings 18 to 28 come from runs on commit 0327783: a place and route of eight LSUP_X1 lanes judged by ``signoff run --only routed``, the project's benches on mutated copies of LSUP_X1's extracted netlist, the views read by OpenSTA, Yosys, iverilog and KLayout, and the reference shifter bench. The views repair (findings 20, 21, 24 and 25) is covered by the tests named here, which run in ``make test``. The others wait for the central block and the second LSUP_X1 drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - tapcell at the in-row tap pitch (34.56 um) left two rows of the eight-lane probe without a tap, because it staggers the rows and sets taps twice the distance apart within a row. The kit's deck gave 11 LU.a and 11 LU.b errors.
+     - breaks the block
+     - The flow passes half the in-row pitch (17.28 um) as tapcell's distance.
+     - The placement recipe of the README, run by tests/test_recipes.py, places TAP at half the rule table's pitch and finds a tap in every row, and at 34.56 um a row without one. The routed check is not built yet (pending ``nuxio:routed``).
+   * - 19
+     - pdngen's default trim stopped the Metal3 VDD12 stripe at the outermost VDD12 strap, so three LSUP_X1 at the row ends had no VDD12. Routing and DRC stayed clean, and only LVS and check_power_grid saw it.
+     - breaks the block silently
+     - pdngen runs with -skip_trim, and the flow fails on an instance that check_power_grid finds unconnected on any of the three nets.
+     - Not built yet. It comes with the block flow (pending ``nuxio:routed``).
+   * - 20
+     - No LEF pin carried ANTENNAGATEAREA or ANTENNADIFFAREA, so check_antennas reported zero violations while LSUP_X1's A reaches thin sg13_lv gates.
+     - may hide antenna damage in a block
+     - Every signal pin carries the gate area (inputs) or the drain diffusion (outputs) that it reaches in the drawn layout, in the kit's LEF form. The VDD12 pin no longer carries SHAPE ABUTMENT.
+     - tests/test_lef.py: ``test_input_gate_area_against_the_schematic`` (INV_X1's A 0.834 um2 and LSUP_X1's A 1.087 um2 against hand counts of W x L), ``test_output_diffusion_area_against_the_devices``, ``test_antenna_fault`` (an input that reaches no gate fails), ``test_only_the_edge_rails_abut``, and ``test_check_antennas_uses_the_gate_areas``, in which OpenROAD's check_antennas finds the one long wire on LSUP_X1's A and finds nothing with the LEF of commit 0327783.
+   * - 21
+     - Yosys's ABC aborted in its Liberty reader, because every table of 9 x 9 or 6 x 5 indices named the one 5 x 5 template.
+     - breaks synthesis with the library
+     - One lu_table_template and one power_lut_template per table size, named by size. Level shifters carry dont_use, as TAP and the fillers do.
+     - tests/test_library_views.py: ``test_abc_reads_the_committed_library`` (yosys-abc's read_lib on both Liberty files, with the usable and dont_use cells counted), ``test_abc_refuses_a_template_smaller_than_its_tables`` (the failing form of commit 0327783), ``test_committed_tables_match_their_templates`` and ``test_committed_attributes``. The mapping of a small netlist waits for NAND2_X1, because ABC's mapper refuses a library of fewer than three usable cells (pending ``checks:abc_mapping``).
+   * - 22
+     - The extracted capacitors that touch X or XB add up to 4.0 fF and take a third of LSUP_X1's energy (164 fJ against 111 fJ without them), because the island in the middle makes X and XB run the width of the cell.
+     - misses the typical delay row and the energy goal
+     - The island sits at one end and the sg13_hv core stands together beside it, so only 1.2 V nets cross.
+     - Not built yet. It comes with the second LSUP_X1 drawing (pending ``nuxio:spec:lsup_x1_delay_typ`` and ``goals:lsup_x1_energy_vdd33``).
+   * - 23
+     - The re-sized pass-gate core flips in time, but its fall delay from A is 12 %, 17 % and 62 % longer (typ, slow, skew) with sg13g2_inv_1 driving A than with an ideal ramp, against 1 % for the gate-input core.
+     - would break timing of the block
+     - The rejection of the pass-gate core stands.
+     - None needed while the core takes A on gates only. A test of that comes with the second LSUP_X1 drawing.
+   * - 24
+     - ``characterize --corner typ INV_X1`` rewrote build/lib/nuxio_typ.lib with INV_X1 alone, and ``make views`` would have copied it over the committed file.
+     - loses data
+     - A run for some cells replaces them in the library file and keeps every other cell, and a file that cannot be read or belongs to another corner stops the run and is left as it was.
+     - tests/test_characterize.py: ``test_inverter_run_keeps_the_committed_library`` (the command on INV_X1 alone into a copy of the committed library), ``test_one_cell_run_replaces_its_cell_and_keeps_the_others``, ``test_garbled_previous_library_fails_and_stays`` and ``test_previous_library_of_another_corner_fails``.
+   * - 25
+     - An MN0 with three terminals, or with w=1.0q, went through the LEF writer, the characteriser and the Verilog writer with exit 0.
+     - may write views from a wrong schematic
+     - One CDL reader (nuxio/cdl.py) reads every device line and refuses a wrong terminal count, an unknown unit, a missing w or l, a size of zero, an unknown model and a bare word among the parameters, with the file and the line. The four consumers and the overstress check read devices through it.
+     - tests/test_cdl.py ``test_garbled_device_line_fails`` and ``test_mended_device_line_reads`` (each garbled line beside its mended twin), and the command of each consumer on the garbled cases: ``test_command_line_refuses_a_garbled_device_line`` (LEF), ``test_command_refuses_a_garbled_device_line`` (characteriser and Verilog), ``test_command_with_a_garbled_device_line_fails`` (overstress).
+   * - 26
+     - MN2 of LSUP_X1 at half width flipped in 1.32, 1.25 and 1.19 ns at slow, cold and skew against the 1.2 ns row, so it was caught by a hair, and the planted fault halves only MN1.
+     - may leave a brief fault uncaught after a redraw
+     - A second fault halves MN2.
+     - Not built yet (pending ``faults:lsup_half_width_mn2``).
+   * - 27
+     - The LSUP_X1 core with a 4x output inverter on XB missed the typical delay row of LSUP_X4 (0.53 and 0.73 ns at 40 fF) and its slow row at fall (1.24 ns).
+     - misses rows of a cell the block uses
+     - LSUP_X4 gets its own schematic sizing study before it is drawn.
+     - Not built yet (pending ``cells:LSUP_X4``).
+   * - 28
+     - With 0.5 fF on X and on XB, MN2 at half width flipped in 1.04, 0.99 and 0.96 ns at slow, cold and skew, inside the locked 1.2 ns row.
+     - a brief fault's second case goes uncaught
+     - A project flip row per shifter, tighter than the locked one, between the drawn cell's nominal flip and the lesser half-width flip.
+     - Not built yet (pending ``checks:flip_row_project``).

@@ -146,13 +146,13 @@ Each is a patch under tests/faults/ that `signoff run` applies to a copy of the 
 
 ## Set-up
 
-The machine needs the tools of the kit's flow: KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). On a fresh machine, two commands are needed.
+The machine needs the tools of the kit's flow: KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD, OpenSTA, Yosys with yosys-abc, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). On a fresh machine, two commands are needed.
 
 Build the library (GDS, LEF, extracted netlists, Liberty at the typical and slow corners, and Verilog of every drawn cell):
 
     make
 
-Run the tests (rule table, rule cases against the kit's deck, drawing primitives, placed cells in the kit's deck, LEF writer, characteriser, benches, overstress check, sizing studies). The bench and overstress tests read the extracted netlists, so `make test` builds the GDS and extracts it first:
+Run the tests (rule table, rule cases against the kit's deck, drawing primitives, placed cells in the kit's deck, CDL reader, LEF writer with OpenROAD's antenna check, characteriser, the Liberty in yosys-abc, the recipes of Using the views in OpenROAD and OpenSTA, benches, overstress check, sizing studies, datasheets). The bench and overstress tests read the extracted netlists, so `make test` builds the GDS and extracts it first:
 
     make test
 
