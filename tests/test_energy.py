@@ -216,6 +216,20 @@ def test_ngspice_output_is_read(fake_ngspice, tmp_path, typ):
     assert found["input_fall_ns"] == pytest.approx(0.03230, rel=1e-3)
 
 
+def test_falling_input_is_reported_as_input_fall(fake_ngspice, tmp_path, typ):
+    """A falls in the first window, where the ramp rises into an inverting driver and 80 % comes before 20 %."""
+    text = (CASES / "inv_x1_typ.out").read_text()
+    fake_ngspice(text)
+    found = measure_fake(tmp_path, typ)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert "vramp ramp 0 pwl(0 0 0.5n 0 0.6n 3.3 5.5n 3.3 5.6n 0)" in deck
+    assert "xdriver ramp dut_in driver_supply 0 INV_X1" in deck
+    slew = re.search(r"^slew_first\s*=\s*(\S+)\s+targ=\s*(\S+)\s+trig=\s*(\S+)", text, re.MULTILINE)
+    value, high, low = map(float, slew.groups())
+    assert high < low and value < 0
+    assert found["input_fall_ns"] == pytest.approx(-value * 1e9)
+
+
 def test_missing_input_slew_measure_fails(fake_ngspice, tmp_path, typ):
     text = (CASES / "inv_x1_typ.out").read_text()
     fake_ngspice("\n".join(line for line in text.splitlines() if not line.startswith("slew_second")))
