@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from nuxio import energy, spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "energy"
 PINS = CASES / "pins.cdl"
+SLEW_DECK = CASES / "lsup_x1_typ_slew.sp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+\.\d+)$")
 
 
@@ -320,6 +322,52 @@ def test_two_supply_cell_puts_its_load_on_vdd33_only(tmp_path, typ, extracted, s
     assert abs(large["vdd33_fall_fj"] - small["vdd33_fall_fj"]) < 0.05 * expected
     for edge in ("rise", "fall"):
         assert abs(large[f"vdd12_{edge}_fj"] - small[f"vdd12_{edge}_fj"]) < 0.01 * expected
+
+
+# SECOND SIMULATION
+
+SLEW_TOLERANCE = 0.08
+
+
+@pytest.fixture(scope="session")
+def slews(tmp_path_factory, typ, extracted, shifter):
+    """LSUP_X1's input slews at typ from the energy bench and from the hand-written deck."""
+    folder = tmp_path_factory.mktemp("slew")
+    (folder / "deck").mkdir()
+    shutil.copy(shifter, folder / "deck" / "LSUP_X1.spice")
+    shutil.copy(extracted["sg13g2_inv_1"], folder / "deck" / "sg13g2_inv_1.spice")
+    names = ["edge_rise_ff", "edge_fall_ff", "plain_rise_ff", "plain_fall_ff",
+             "plain_rise", "plain_fall", "load_rise", "load_fall"]
+    by_hand = spice.run(SLEW_DECK.read_text(), folder / "deck", names)
+    found = energy.measure("LSUP_X1", typ, [shifter, extracted["sg13g2_inv_1"]], folder / "bench")
+    return found, by_hand
+
+
+def test_plain_capacitors_hold_the_edge_charge_of_a(slews):
+    _, by_hand = slews
+    for edge in ("rise", "fall"):
+        assert by_hand[f"plain_{edge}_ff"] == pytest.approx(by_hand[f"edge_{edge}_ff"], rel=0.03)
+
+
+def test_input_slew_agrees_with_a_plain_capacitor(slews):
+    """8 % holds the 5.0 % (rise) and 3.9 % (fall) measured on commit 00e8fab.
+
+    The capacitor takes the same charge over 20 to 80 % as A does, but not at the same moments.
+    The swapped pair was 30 % and 22 % off, and a factor of 2 lies far outside.
+    """
+    found, by_hand = slews
+    deck = {"rise": by_hand["plain_rise"] * 1e9, "fall": by_hand["plain_fall"] * 1e9}
+    assert found["input_rise_ns"] == pytest.approx(deck["rise"], rel=SLEW_TOLERANCE)
+    assert found["input_fall_ns"] == pytest.approx(deck["fall"], rel=SLEW_TOLERANCE)
+    assert abs(found["input_rise_ns"] / deck["fall"] - 1) > SLEW_TOLERANCE
+    assert abs(found["input_fall_ns"] / deck["rise"] - 1) > SLEW_TOLERANCE
+
+
+def test_input_slew_agrees_with_the_deck_on_lsup_x1_itself(slews):
+    """The same circuit measured by named edges, less than 0.01 % apart on commit 00e8fab."""
+    found, by_hand = slews
+    assert found["input_rise_ns"] == pytest.approx(by_hand["load_rise"] * 1e9, rel=0.01)
+    assert found["input_fall_ns"] == pytest.approx(by_hand["load_fall"] * 1e9, rel=0.01)
 
 
 # COMMAND BENCH UNDER SIGNOFF
