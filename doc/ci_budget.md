@@ -33,3 +33,18 @@ Each run was made in a fresh clone with an empty HOME, as `bash .ci/run` (8 core
 - The characteriser spreads its ngspice runs over every core that `nproc` reports, one thread each. LSUP_X1's runs are longer than INV_X1's, because every edge waits 5 ns for the output to settle.
 - The sign-off run took 2.7 times as long on 2 cores. LSUP_X1 adds the flip bench at four corners, its energy bench, and the two faults, each of which rebuilds only LSUP_X1.
 - The total on 8 cores can be judged against 20 minutes only once every cell, the faults and the block run in CI, so it stands in signoff/pending as `budget:ci_total`.
+
+### With the views repair
+
+The views repair added the CDL reader's cases, the ABC, attribute and library-file tests of the Liberty, the LEF antenna tests with two OpenROAD runs, the README recipes in OpenROAD and OpenSTA, the datasheet and picture tests, and the second simulation of the input slew. Both runs were made in a fresh clone of commit 34fbca7 with an empty HOME, as `bash .ci/run` and as `taskset -c 0,1 bash .ci/run`.
+
+| stage | 8 cores | 2 cores (taskset -c 0,1) |
+|---|---|---|
+| install | 1 s | 1 s |
+| tests (make test, 873 tests, with extraction) | 293 s | 290 s |
+| cells (GDS and LEF) | 5 s | 5 s |
+| characterise (extraction, Liberty at two corners, Verilog) | 67 s | 109 s |
+| signoff run, with the two faults | 36 s | 108 s |
+| whole of .ci/run | 402 s | 513 s |
+
+- The test stage grew by 51 s, most of it in the new tests that call openroad, sta, yosys-abc and ngspice. It stays inside its 8-minute time-out on both machines.
