@@ -583,7 +583,7 @@ def renamed_templates(text):
         family = family_of(kind)
         if family is None:
             return match.group(0)
-        name = f"{family}_{len(first.split(','))}x{len(second.split(','))}"
+        name = template_name(family, first.split(","), second.split(","))
         return match.group(0).replace(f"{kind} ({match.group(3)})", f"{kind} ({name})", 1)
     return TABLE_HEAD.sub(rename, text)
 
@@ -598,7 +598,7 @@ def templates_of(blocks):
         if family:
             first, second, _ = liberty.table(group)
             name = group.args[0] if group.args else ""
-            expected = f"{family}_{len(first)}x{len(second)}"
+            expected = template_name(family, first, second)
             if name != expected:
                 raise CharacterizeError(f"{cell}: {group.kind} names the template {name!r}, not {expected}")
             found.setdefault(name, (family, name, first, second))
