@@ -14,7 +14,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds lef extract lib verilog views datasheets sizing sizing-drawn rules test pytest signoff pending review clean
+.PHONY: all gds lef extract lib verilog views block datasheets sizing sizing-drawn rules test pytest signoff pending review clean
 
 all: gds lef lib verilog
 
@@ -48,6 +48,28 @@ verilog: $(VERILOG)
 
 $(VERILOG) &: build/lib/nuxio_typ.lib $(CDL) nuxio/verilog.py nuxio/liberty.py
 	$(PYTHON) -m nuxio.verilog --lib build/lib/nuxio_typ.lib $(CELLS)
+
+# CENTRAL BLOCK
+# OpenROAD places and routes block/central.v on the committed views (block/flow.tcl), KLayout merges our
+# cells' GDS into the routed DEF, and the routed netlist is held to block/central.v. The OpenRCX rules are
+# copied from the kit's platform into the run folder.
+BLOCK_DIR := build/block
+FLOW_HOME ?= /opt/orfs/flow
+
+block: $(BLOCK_DIR)/central.gds
+
+$(BLOCK_DIR)/template.tcl: nuxio/block.py nuxio/rules.py rules/sg13g2.toml
+	mkdir -p $(BLOCK_DIR)
+	$(PYTHON) -m nuxio.block template $@
+
+$(BLOCK_DIR)/central.odb: block/central.v block/flow.tcl $(BLOCK_DIR)/template.tcl $(wildcard views/lef/*.lef) views/lib/nuxio_typ.lib
+	cp $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules $(BLOCK_DIR)/rcx.rules
+	BLOCK_DIR=$(BLOCK_DIR) openroad -exit -no_init -threads $(JOBS) block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 \
+		|| { tail -n 40 $(BLOCK_DIR)/flow.log; exit 1; }
+	grep -E "^(detailed route violations|rows|antenna violations|flow done)" $(BLOCK_DIR)/flow.log
+
+$(BLOCK_DIR)/central.gds: $(BLOCK_DIR)/central.odb block/merge_gds.py $(GDS)
+	$(PYTHON) block/merge_gds.py $(BLOCK_DIR)/central.def build/gds $@
 
 # Committed views are refreshed from a build; signoff's rebuilt check holds them equal.
 views: lef lib verilog
