@@ -101,7 +101,7 @@ rules:
 pytest:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 
-test: pytest gds extract
+test: pytest gds extract block
 	$(PYTHON) -m pytest -q --durations=3 tests
 
 # SIGN-OFF

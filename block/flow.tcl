@@ -10,6 +10,7 @@
 
 set block_dir $env(BLOCK_DIR)
 source $block_dir/template.tcl
+source [file join [file dirname [info script]] checks.tcl]
 
 proc fail {message} {
     puts "FLOW FAILED: $message"
@@ -63,7 +64,7 @@ set_voltage_domain -name CORE -power VDD33 -ground VSS -secondary_power VDD12
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid grid -layer Metal1 -width $rail_width -followpins -nets {VDD33 VSS}
 add_pdn_stripe -grid grid -layer Metal3 -width 0.2 -pitch $row_height \
-    -offset [expr {$vdd12_y - 0.1}] -nets {VDD12}
+    -offset $vdd12_y -nets {VDD12}
 add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -spacing 1.2 -pitch 19.2 -offset 3.6 \
     -nets {VDD33 VSS VDD12}
 add_pdn_connect -grid grid -layers {Metal1 Metal4}
@@ -86,15 +87,8 @@ if {[catch {check_placement -verbose} message]} {
 set_routing_layers -signal Metal2-Metal4
 global_route -congestion_report_file $block_dir/congestion.rpt
 detailed_route -output_drc $block_dir/route_drc.rpt -or_seed 1
-set violations 0
-if {[file exists $block_dir/route_drc.rpt]} {
-    set handle [open $block_dir/route_drc.rpt]
-    foreach line [split [read $handle] "\n"] {
-        if {[string match "violation type:*" [string trim $line]]} {
-            incr violations
-        }
-    }
-    close $handle
+if {[catch {route_violations $block_dir/route_drc.rpt} violations]} {
+    fail $violations
 }
 puts "detailed route violations: $violations"
 if {$violations > 0} {
@@ -123,38 +117,12 @@ if {[catch {check_placement -verbose} message]} {
     fail "check_placement after fillers: $message"
 }
 
-# Every site of every row is covered by exactly one instance.
-set empty 0
+# Every site of every row is covered by an instance.
 set sites 0
 foreach row [$block getRows] {
-    set box [$row getBBox]
-    set y0 [$box yMin]
-    set x0 [$box xMin]
-    set x1 [$box xMax]
-    set covered {}
-    foreach inst [$block getInsts] {
-        set ibox [$inst getBBox]
-        if {[$ibox yMin] == $y0 && [$ibox xMax] > $x0 && [$ibox xMin] < $x1} {
-            lappend covered [list [$ibox xMin] [$ibox xMax]]
-        }
-    }
-    set x $x0
-    foreach span [lsort -integer -index 0 $covered] {
-        lassign $span left right
-        if {$left > $x} {
-            incr empty [expr {($left - $x) / [$row getSpacing]}]
-            puts "empty sites in [$row getName] from [ord::dbu_to_microns $x] to [ord::dbu_to_microns $left] um"
-        }
-        if {$right > $x} {
-            set x $right
-        }
-    }
-    if {$x < $x1} {
-        incr empty [expr {($x1 - $x) / [$row getSpacing]}]
-        puts "empty sites in [$row getName] from [ord::dbu_to_microns $x] to [ord::dbu_to_microns $x1] um"
-    }
     incr sites [$row getSiteCount]
 }
+set empty [empty_sites $block]
 puts "rows: [llength [$block getRows]], sites: $sites, empty sites: $empty"
 if {$empty > 0} {
     fail "$empty sites left empty"
