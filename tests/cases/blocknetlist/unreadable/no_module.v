@@ -1,0 +1,2 @@
+// lanes.v with its module left out.
+// The netlist was not written.
