@@ -146,26 +146,30 @@ def test_missing_section_fails(change, message):
         judged(change(captured("typ")))
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("== annotation ==\n", "Warning: library has no cell X.\n== annotation ==\n",
+def in_section(text, name, old, new):
+    """TEXT with OLD replaced by NEW once, within the section NAME."""
+    start = text.index(f"== {name} ==\n")
+    end = text.index("\n== ", start + 1) + 1
+    part = text[start:end]
+    assert part.count(old) == 1, f"{old!r} is not in the {name} section exactly once"
+    return text[:start] + part.replace(old, new) + text[end:]
+
+
+@pytest.mark.parametrize("section, old, new, message", [
+    ("read", "== read ==\n", "== read ==\nWarning: library has no cell X.\n",
      "STA said in the read section: Warning: library has no cell X."),
-    ("Found 3 unannotated drivers.\n VDD12\n", "Found 3 unannotated drivers.\n", "followed by fewer than 3 names"),
-    ("== connections ==\n", "Warning: There is a combinational loop.\n== connections ==\n",
+    ("annotation", "Found 3 unannotated drivers.\n VDD12\n", "Found 3 unannotated drivers.\n",
+     "followed by fewer than 3 names"),
+    ("check_setup", "== check_setup ==\n", "== check_setup ==\nWarning: There is a combinational loop.\n",
      "check_setup: an unexpected line 'Warning: There is a combinational loop.'"),
-    ("== connections ==\n", "== connections ==\npin tx_h[0]\n", r"connections: an unexpected line 'pin tx_h\[0\]'"),
-    ("   3.0000    3.0000 v input external delay\n", "   3.0000    3.0000 v input external delay\n"
-     "   0.0100    3.0100   clock uncertainty\n", "setup path: an unexpected line '0.0100    3.0100   clock"),
+    ("connections", "== connections ==\n", "== connections ==\npin tx_h[0]\n",
+     r"connections: an unexpected line 'pin tx_h\[0\]'"),
+    ("setup", "v input external delay\n", "v input external delay\n   0.0100    3.0100   clock uncertainty\n",
+     "setup path: an unexpected line '0.0100    3.0100   clock uncertainty'"),
 ], ids=["read", "count", "check_setup", "connection", "path"])
-def test_unexplained_line_fails(old, new, message):
-    text = captured("typ")
-    if old.startswith("   3.0000"):
-        hold = text.index("== hold ==")
-        text = text[:hold].replace(old, new, 1) + text[hold:]
-        assert new in text
-    else:
-        text = replace_once(text, old, new)
+def test_unexplained_line_fails(section, old, new, message):
     with pytest.raises(blocktiming.BlockTimingError, match=message):
-        judged(text)
+        judged(in_section(captured("typ"), section, old, new))
 
 
 def test_no_path_fails():
