@@ -76,7 +76,7 @@ class Report:
     unannotated: list
     partly_annotated: list
     warnings: dict                              # check_setup: what it found -> names
-    pins: dict = field(default_factory=dict)    # net -> [(pin, direction, cell)]
+    pins: dict = field(default_factory=dict)    # net -> [(pin, direction, cell, timing arcs from the pin)]
     ports: dict = field(default_factory=dict)   # port -> (direction, load in F)
     setup: TimingPath = None
     hold: TimingPath = None
@@ -85,7 +85,7 @@ class Report:
 
     def net_of(self):
         """The net on each instance pin."""
-        return {pin: net for net, entries in self.pins.items() for pin, _, _ in entries}
+        return {pin: net for net, entries in self.pins.items() for pin, *_ in entries}
 
 
 # STA SCRIPT
@@ -150,7 +150,7 @@ def script(liberty, netlist, spef, sdc=SDC):
         "foreach net [get_nets *] {",
         "    foreach pin [get_pins -quiet -of_objects $net] {",
         '        puts "pin [get_full_name $net] [get_full_name $pin] [get_property $pin direction] '
-        '[get_property [get_cells -of_objects $pin] ref_name]"',
+        '[get_property [get_cells -of_objects $pin] ref_name] [llength [get_timing_edges -from $pin]]"',
         "    }",
         "}",
         "foreach port [get_ports *] {",
@@ -259,8 +259,8 @@ def parse_connections(lines):
         words = line.split()
         if not words:
             continue
-        if words[0] == "pin" and len(words) == 5:
-            pins.setdefault(words[1], []).append(tuple(words[2:]))
+        if words[0] == "pin" and len(words) == 6 and words[5].isdigit():
+            pins.setdefault(words[1], []).append((*words[2:5], int(words[5])))
         elif words[0] == "port" and len(words) == 4:
             ports[words[1]] = (words[2], number(words[3], f"load of port {words[1]}"))
         else:
@@ -356,8 +356,23 @@ def idle_supplies(report):
             if report.ports.get(name, ("",))[0] == "bidirect" and name not in report.pins]
 
 
+def untimed_pins(report):
+    """Input pins that no timing arc leaves: those that their cell's schematic holds (PINSTATE), and the others."""
+    held, others = [], []
+    for entries in report.pins.values():
+        for pin, direction, cell, arcs in entries:
+            if direction != "input" or arcs:
+                continue
+            try:
+                states = cdl.read(cell).states
+            except cdl.CdlError:
+                states = {}
+            (held if pin.rpartition("/")[2] in states else others).append(pin)
+    return sorted(held), sorted(others)
+
+
 def judge(report):
-    """Figures of a run whose every net is annotated and every endpoint constrained."""
+    """Figures of a run whose every net is annotated, every endpoint constrained and every pin timed."""
     idle = set(idle_supplies(report))
     net_of = report.net_of()
 
@@ -372,6 +387,8 @@ def judge(report):
     for kind, names in report.warnings.items():
         if left := [name for name in names if name not in idle]:
             problems.append(f"check_setup lists {', '.join(left)} under {kind}")
+    if untimed := untimed_pins(report)[1]:
+        problems.append(f"no timing arc leaves {', '.join(untimed)}, so the paths through them end untimed")
     for path, worst, kind in ((report.setup, report.setup_slack_ns, "setup"),
                               (report.hold, report.hold_slack_ns, "hold")):
         if abs(path.slack_ns - worst) > MATCH_NS:
@@ -498,7 +515,7 @@ def path_deck(path, report, capacitance, corner, includes, netlist_text):
     on_path = {f"{stage.instance}/{stage.pin}" for stage in chain}
     count = 0
     for net, node in nets.items():
-        for pin, direction, cell in report.pins.get(net, []):
+        for pin, direction, cell, _ in report.pins.get(net, []):
             if direction != "input" or pin in on_path:
                 continue
             count += 1
@@ -556,7 +573,7 @@ def path_cells(path, report):
     chain = stages(path, report)
     driver = energy.driver_pins(cell_pins(chain[0].cell).inputs[chain[0].pin])
     nets = {path.start} | {stage.net for stage in chain}
-    loads = [cell for net in nets for _, direction, cell in report.pins.get(net, []) if direction == "input"]
+    loads = [cell for net in nets for _, direction, cell, _ in report.pins.get(net, []) if direction == "input"]
     return list(dict.fromkeys([driver.cell] + [stage.cell for stage in chain] + loads))
 
 
@@ -608,6 +625,9 @@ def main(argv=None):
     if idle := idle_supplies(report):
         print(f"blocktiming: the supply ports {', '.join(idle)} join no instance pin, so STA neither annotates "
               "nor constrains them", file=sys.stderr)
+    if held := untimed_pins(report)[0]:
+        print(f"blocktiming: no path through {', '.join(held)} is timed, since their cells hold these pins "
+              "at one level (PINSTATE) and their Liberty has no arc from them", file=sys.stderr)
     print(f"blocktiming: worst setup path {report.setup.describe()}", file=sys.stderr)
     print(f"blocktiming: worst hold path {report.hold.describe()}", file=sys.stderr)
     for name, value in found.items():
