@@ -110,8 +110,19 @@ def test_unconstrained_endpoint_fails():
 
 
 def test_supply_port_that_joins_a_pin_is_judged_as_a_net():
-    text = replace_once(captured("typ"), "== connections ==\n", "== connections ==\npin VSS tx_iso0/ISO input ISOLO_X1\n")
+    text = replace_once(captured("typ"), "== connections ==\n", "== connections ==\npin VSS tx_iso0/ISO input ISOLO_X1 1\n")
     with pytest.raises(blocktiming.BlockTimingError, match=r"no parasitics on VSS; check_setup lists VSS under"):
+        judged(text)
+
+
+def test_pins_held_by_their_cell_are_the_only_untimed_ones(typical):
+    held, others = blocktiming.untimed_pins(typical)
+    assert held == [f"rx_dn{lane}/SEL33" for lane in range(8)] and others == []
+
+
+def test_pin_without_a_timing_arc_fails():
+    text = replace_once(captured("typ"), "pin ISO tx_iso7/ISO input ISOLO_X1 1\n", "pin ISO tx_iso7/ISO input ISOLO_X1 0\n")
+    with pytest.raises(blocktiming.BlockTimingError, match="no timing arc leaves tx_iso7/ISO, so the paths through"):
         judged(text)
 
 
@@ -120,7 +131,8 @@ def test_supply_port_that_joins_a_pin_is_judged_as_a_net():
     ("worst slack min 6.2887", "worst slack min nan", r"worst min slack: 'nan' is not a finite number"),
     ("3.9961   data arrival time\n\n", "3.99x1   data arrival time\n\n", "setup path: an unexpected line"),
     ("port TXN[0] output 9.9999998245167e-15", "port TXN[0] output 1e-1x", "load of port TXN"),
-], ids=["slack", "nan", "arrival", "port load"])
+    ("tx_iso7/ISO input ISOLO_X1 1\n", "tx_iso7/ISO input ISOLO_X1 one\n", "connections: an unexpected line"),
+], ids=["slack", "nan", "arrival", "port load", "arc count"])
 def test_garbled_number_fails(old, new, message):
     with pytest.raises(blocktiming.BlockTimingError, match=message):
         judged(replace_once(captured("typ"), old, new))
@@ -358,7 +370,7 @@ def test_rising_start_port_ramps_the_driver_down(typical, table):
 
 def test_other_load_on_a_path_net_is_instantiated(typical, table):
     report = dataclasses.replace(typical, pins=typical.pins | {
-        "tx_h[2]": typical.pins["tx_h[2]"] + [("tx_iso9/ISO", "input", "ISOLO_X1")]})
+        "tx_h[2]": typical.pins["tx_h[2]"] + [("tx_iso9/ISO", "input", "ISOLO_X1", 1)]})
     text, _ = blocktiming.path_deck(report.setup, report, CAPACITANCE, table["typ"], [], SUBCIRCUITS)
     assert "vload1_a load1_a 0 3.3" in text and "xload1 load1_a n1 load1_out vdd33 0 ISOLO_X1" in text
     assert blocktiming.path_cells(report.setup, report) == ["sg13g2_inv_1", "LSUP_X1", "INV_X1", "ISOLO_X1"]
