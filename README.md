@@ -201,11 +201,11 @@ Build the library (GDS, LEF, extracted netlists, Liberty at the typical and slow
 
     make
 
-Run the tests (rule table, rule cases against the kit's deck, drawing primitives, placed cells in the kit's deck, CDL reader, LEF writer with OpenROAD's antenna check, characteriser, the Liberty in yosys-abc, Yosys and OpenSTA and the Verilog models in Icarus Verilog, the recipes of Using the views in OpenROAD and OpenSTA, benches, overstress check, sizing studies, datasheets). The bench and overstress tests read the extracted netlists, so `make test` builds the GDS and extracts it first:
+Run the tests (rule table, rule cases against the kit's deck, drawing primitives, placed cells in the kit's deck, CDL reader, LEF writer with OpenROAD's antenna check, characteriser, the Liberty in yosys-abc, Yosys and OpenSTA and the Verilog models in Icarus Verilog, the recipes of Using the views in OpenROAD and OpenSTA, benches, overstress check, sizing studies, datasheets). The bench and overstress tests read the extracted netlists and the block tests read the routed block, so `make test` builds the GDS, extracts it and runs `make block` first:
 
     make test
 
-`make views` refreshes the committed LEF, Liberty and Verilog in views/ from a build, `make datasheets` writes doc/datasheets and doc/energy.md from the committed Liberty and fresh runs of the energy, flip and leakage benches (and of the receiver bench for LSDN_X1 and the core-off bench for ISOLO_X1), with the layout and delay pictures of nuxio/pictures.py in doc/datasheets/pictures, `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
+`make views` refreshes the committed LEF, Liberty and Verilog in views/ from a build, `make datasheets` writes doc/datasheets and doc/energy.md from the committed Liberty and fresh runs of the energy, flip and leakage benches (and of the receiver bench for LSDN_X1 and the core-off bench for ISOLO_X1), with the layout and delay pictures of nuxio/pictures.py in doc/datasheets/pictures, `make block` places and routes the central block (see Central block), `make rules` transcribes the rule table again, and `make review` runs the short studies of doc/design_review.rst on the extracted INV_X1.
 
 ## Energy bench
 
@@ -268,9 +268,61 @@ The static current reads in femtoamperes to picoamperes at most corners, so its 
 
 The figures of both benches at every corner, on the extracted cells, are given in doc/datasheets/LSDN_X1.md and doc/datasheets/ISOLO_X1.md (`make datasheets` on commit 7debaa5). The held output of ISOLO_X1 lies at a leakage floor (0.3 nV at typ), so the point that the bench names as its worst input carries no meaning there.
 
+## Central block
+
+block/central.v is the first block of the library, eight lanes built from the central cells. OpenROAD places and routes it on the committed views, and `signoff run` judges its merged GDS in DRC and LVS (the check routed) and its timing (the row block_slack). The plan's eight-lane control block (block/lanes.v) needs the cells that are not drawn yet, and stands in signoff/pending.
+
+| port | width | domain | meaning |
+|---|---|---|---|
+| TXD | 8 | 1.2 V | transmit data from the core |
+| SEL33 | 1 | 1.2 V | level select, high for 3.3 V signalling |
+| ISO | 1 | 3.3 V | isolate, from the always-on 3.3 V domain |
+| PAD_IN | 8 | pad level | received pad level |
+| TXN | 8 | 3.3 V | TXD inverted and shifted, held low while ISO is high |
+| RXD | 8 | 1.2 V | received data to the core |
+
+Each lane shifts TXD[i] up with LSUP_X1, inverts it with INV_X1 and clamps it with ISOLO_X1, so TXN = !TXD & !ISO. PAD_IN[i] goes through LSDN_X1 to RXD[i]. SEL33 is shifted once by LSUP_X1, and two INV_X1 pairs carry it to the LSDN_X1 of lanes 0 to 3 and 4 to 7. The netlist holds 37 instances (9 LSUP_X1, 8 LSDN_X1, 8 ISOLO_X1, 12 INV_X1).
+
+### Flow
+
+`make block` runs block/flow.tcl in OpenROAD, with its settings written from the rule table by nuxio/block.py, and writes build/block:
+
+1. a core of 120 sites by 10 rows (57.6 um by 50.4 um) in a die of 67.2 um by 60.48 um, with the template's tracks (Metal1 and Metal3 at y = 0.42 k, Metal2 and Metal4 at x = 0.24 + 0.48 k)
+2. TAP by tapcell at half the rule table's tap pitch (17.28 um), because tapcell staggers the rows and sets the taps of one row two distances apart
+3. the power grid: VDD33 and VSS on the Metal1 rails, VDD12 on a 0.2 um Metal3 rail along track 6 of every row, over the shifters' landings, and Metal4 straps of all three nets, 1.2 um wide at a pitch of 19.2 um, which are the block's supply pins. pdngen runs with -skip_trim, because its trim cuts the VDD12 rails back to the outermost VDD12 strap and leaves a shifter at a row end without VDD12
+4. every netlist instance dont_touch, pins on Metal2 and Metal3, global placement at a target density of 0.6 and detailed placement. No step buffers a port or removes a buffer, and no step is timing-driven
+5. global and detailed routing of the signals on Metal2 to Metal4, with the router's seed fixed
+6. FILL4, FILL2 and FILL1 in every site left empty, with their rails joined to VDD33 and VSS
+7. check_antennas, which reads the LEF's antenna areas, the routed database, DEF and netlist, and the parasitics from OpenRCX with the kit platform's rules
+
+The flow stops with an error on any detailed-route violation, any site that no instance covers (block/checks.tcl counts them row by row, after check_placement), and any instance that check_power_grid finds off VDD33, VDD12 or VSS. The antenna count is printed, not judged. block/merge_gds.py then reads the routed DEF in KLayout with the kit's layer map and our cells' GDS over the LEF macros, and nuxio/blocknetlist.py holds the routed netlist to block/central.v, so that an instance dropped, added or reconnected by the flow stops `make block`. Taps, fillers and the supply ports aside, the two netlists must be equal.
+
+tests/test_block.py runs patched copies of the flow: one FILL1 removed must stop it with one empty site, pdngen without -skip_trim and a shifter held at the start of a row must stop it in check_power_grid, and the same shifter with -skip_trim must pass.
+
+### Timing
+
+nuxio/blocktiming.py times the routed block. `signoff run` calls it as the bench block_timing at typ and slow, the corners of the block_slack row. OpenSTA reads our Liberty and the kit's standard-cell Liberty of the same corner (sg13g2_stdcell_typ_1p20V_25C at typ, sg13g2_stdcell_slow_1p08V_125C at slow), the routed netlist and SPEF in build/block, and block/block.sdc. The SDC sets a virtual clock of 10 ns with 3 ns (30 %) for the paths outside the block at every input and output, drives TXD and SEL33 by sg13g2_inv_1 and ISO and PAD_IN by INV_X1, and loads every output with 10 fF. The bench prints the worst setup and hold slack and the least of the two (worst_slack_ns), which the row holds at 0 or more. After `make block` and `make extract build/extracted/sg13g2_inv_1.spice` it runs by hand as `python3 -m nuxio.blocktiming --corner typ`.
+
+The run fails, with its reason, on:
+- a missing netlist, SPEF, SDC, Liberty or tool, an OpenSTA error, or a line of OpenSTA's output that the bench does not read
+- a Liberty file whose nominal voltage, temperature or VDD12 is not the corner's
+- a net that the SPEF does not annotate, an endpoint that check_setup reports, or an input pin that no timing arc leaves
+- a corner without Liberty of our cells
+
+The supply ports of the routed netlist join no instance pin, so OpenSTA can neither annotate nor constrain them, and the bench leaves them out of those checks. No path from SEL33 is timed, because its fan-out ends on the SEL33 pins of LSDN_X1, which the Liberty holds at 1 with no arc. The bench names these pins, and the gap stands in signoff/pending.
+
+The worst setup path is also run in ngspice. sg13g2_inv_1 on VDD12 drives the start port, and the cells come from their extracted netlists. Every net of the path carries its SPEF total as one capacitor, and the end port carries the SDC's 10 fF. The SDC leaves the driving cell's input transition at 0, so the deck ramps the driver's input in 10 ps. The delay runs from the driver's input at 50 % to the end port at 50 % on the edges that OpenSTA reports, and tests/test_blocktiming.py holds it within 5 % of OpenSTA's. The same path on the opposite edges lies 35 % off.
+
+| corner | setup slack | hold slack | OpenSTA path delay | ngspice path delay |
+|---|---|---|---|---|
+| typ | 3.0039 ns | 6.2887 ns | 0.9961 ns | 1.0058 ns |
+| slow | 2.3248 ns | 6.4529 ns | 1.6752 ns | 1.6928 ns |
+
+The worst setup path runs from TXD[2] (falling) through tx_up2, tx_inv2 and tx_iso2 to TXN[2] at both corners, and the worst hold path from PAD_IN[7] through rx_dn7 to RXD[7]. The figures are those of the bench on commit 0259d0d.
+
 ## Sign-off
 
-The library is judged by the `signoff` command, which the project needs on the machine: `signoff run signoff/nuxio.toml` from the repository's root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. CI (.ci/run) installs what it uses, runs `make test`, rebuilds every cell, runs `signoff run` whole and prints signoff/pending.
+The library is judged by the `signoff` command, which the project needs on the machine: `signoff run signoff/nuxio.toml` from the repository's root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. CI (.ci/run) installs what it uses, runs `make test`, rebuilds every cell, routes the central block with `make block`, runs `signoff run` whole and prints signoff/pending.
 
 ## Using the views
 
@@ -343,5 +395,6 @@ Saved as timing.tcl, it runs with `sta -no_init -exit timing.tcl`.
 | cells/CELL/ | schematic (CDL) and layout script of one cell |
 | views/ | committed LEF, Liberty (nuxio_typ.lib, nuxio_slow.lib) and Verilog, equal to a fresh build |
 | tests/ | unit tests; tests/cases/ holds the inputs we write, tests/faults/ the planted faults |
+| block/ | the central block's netlist, SDC, OpenROAD flow with its checks, and GDS merge script |
 | signoff/ | sign-off configuration, limits and the pending list |
 | doc/ | design review table, CI stage times, datasheets and the energy report |
