@@ -44,7 +44,7 @@ First findings
      - A horizontal Metal2 VDD12 rail cuts every vertical Metal2 track. A Via1 on track 1 (y = 0.42 um) needs a Metal2 pad up to 0.52 um, which leaves 0.17 um to a rail at 0.69 um against 0.21 um for M2.b.
      - may break routing
      - VDD12 enters a cell on a vertical Metal2 pin with a Via2 and a Metal3 landing on track 6, where the block draws a Metal3 rail.
-     - The LEF writer demands two Via1 access points on every Metal1 signal pin, off the VDD12 column (tests/test_lef.py). The routed check of the block is not built yet (pending ``nuxio:routed``).
+     - The LEF writer demands two Via1 access points on every Metal1 signal pin, off the VDD12 column (tests/test_lef.py). The central block (block/central.v, 37 instances, eight LSUP_X1 lanes and eight LSDN_X1 with their VDD12 pins) routes on Metal2 to Metal4 over the Metal3 VDD12 rails with no detailed-route violation in ``make block``, and passes the check routed (DRC and LVS) in ``signoff run signoff/nuxio.toml`` on commit cb0964a.
    * - 7
      - The energy reference was off by a factor of 3.3 and the goal lay below the floor. The probe integrated current, not current times voltage: the kit's sg13g2_LevelUp draws 391 fJ per transition from 3.3 V at 10 fF (typical), not 119 fJ.
      - degrades a figure and its comparison
@@ -54,7 +54,7 @@ First findings
      - The flow's defaults insert and remove buffers across domains. Timing-driven placement removes the lanes' BUF_X2, and port buffering puts a 3.3 V buffer on 1.2 V ports, whose hv inverter trips at 1.45 to 1.55 V and never reads a 1.2 V high.
      - breaks the block
      - Port buffering and timing-driven buffer removal are off, every lane instance is dont_touch, and Liberty marks shifters and clamps.
-     - Block netlist check against block/lanes.v. Not built yet (pending ``checks:block_netlist``).
+     - block/flow.tcl marks every netlist instance dont_touch and runs neither port buffering nor a timing-driven step. nuxio/blocknetlist.py holds the routed netlist to block/central.v in ``make block``, and tests/test_blocknetlist.py fails it on a dropped instance and on an INV_X1 pair inserted on a port. The eight-lane block (block/lanes.v), with its BUF_X2, is not built (pending ``block:lanes``).
    * - 9
      - The pull-up lane had the wrong sense. ISOHI(PUEN, ISO) gives PU_N = 1 for PUEN = 1, so the pull-up is off when it is asked for.
      - breaks the block's function
@@ -138,17 +138,17 @@ The figures of the covering runs come from ``signoff run signoff/nuxio.toml -v``
      - A row flipped about VDD33 brings its band down into a cell with a VDD12 island. A strip drawn only NW.a wide above 4.77 um lets an island top at 3.25 um pass alone and sit 1.16 um from the row above's NWell in the block, against NW.b1 (1.8 um).
      - breaks the block around every shifter
      - The island cell's strip spans from 5.04 um less the band extension to 5.04 um plus it, and the island keeps NW.d1 and NW.f1 (0.62 um) from every Activ of the row below.
-     - Not built yet. The island is drawn with LSUP_X1, whose abutment check meets the cell above and below itself, and the routed check follows with the block (pending ``cells:LSUP_X1`` and ``nuxio:routed``).
+     - LSUP_X1's abutment check meets the cell above and below itself. In the central block, LSUP_X1 and LSDN_X1 stand in rows of both orientations beside TAP, fillers and each other, and the check routed passes DRC in ``signoff run signoff/nuxio.toml`` on commit cb0964a.
    * - 15
      - Empty sites break the routed block. One empty site leaves a 0.10 um ThickGateOx gap (TGO.e, 0.86 um), two leave a 0.08 um NWell gap (NW.b, 0.62 um), and wider gaps split the band into floating pieces.
      - breaks the block
      - FILL1, FILL2 and FILL4 are drawn with the template, ahead of the central cells. The flow places them after routing and fails on any site left empty.
-     - The three fillers pass drc, lvs, lef and abutment. The filler step and the routed check come with the block (pending ``nuxio:routed``).
+     - The three fillers pass drc, lvs, lef and abutment. block/flow.tcl places FILL4, FILL2 and FILL1 after routing and stops on any site that no instance covers. tests/test_block.py removes one FILL1 from a copy of the flow and finds it stopped with one empty site. The central block's 1,200 sites are all covered, and it passes the check routed in ``signoff run signoff/nuxio.toml`` on commit cb0964a.
    * - 16
      - A tapless cell alone fails LU.a and LU.b in the kit's deck, because it holds no tie of either well.
      - none
      - No fix. The library is judged as tapless, with TAP named as its tap in signoff/nuxio.toml, and the routed block holds every rule with taps placed.
-     - ``signoff`` drc passes INV_X1 alone. The routed check is not built yet (pending ``nuxio:routed``).
+     - ``signoff`` drc passes INV_X1 alone. The central block, with 18 TAP placed by tapcell, passes the check routed (the kit's full deck, LU.a and LU.b included) in ``signoff run signoff/nuxio.toml`` on commit cb0964a.
    * - 17
      - The contention-reduced shifter core can hide the half-width pull-down at the slow corner. In the schematic probe, one pull-down at 0.625 um flipped in 1.06 ns at slow against 0.81 ns nominal, inside the 1.2 ns row, and took 3.3 to 7.1 ns at cold and skew.
      - may leave a fault of the brief uncaught at one corner
@@ -183,7 +183,7 @@ The figures of the covering runs come from ``signoff run signoff/nuxio.toml -v``
      - Rows that end at staggered points pinch ThickGateOx. Where one row ends at the x where the flipped row beside it begins, the two 0.19 um overhangs meet in a 0.38 um neck (TGO.f).
      - none for the lanes block
      - No fix. The block has a rectangular core with no macro, so every row ends at the same x. A floorplan with a macro or a notched core would need its row ends aligned or filled.
-     - The routed check of the block (pending ``nuxio:routed``). The diagonal placements complete both rows with FILL1, as a placed block does.
+     - The central block has a rectangular core, and it passes the check routed in ``signoff run signoff/nuxio.toml`` on commit cb0964a. The diagonal placements complete both rows with FILL1, as a placed block does. No floorplan with a macro or a notched core has been run.
    * - T7
      - A VDD12 island whose bottom lies y above the bottom edge faces the island of the row flipped about VSS across a gap of 2 y. The deck may take the two islands as different nets, which asks for NW.b1 (1.8 um) between them.
      - may break the block around the shifters
@@ -208,17 +208,17 @@ Findings 18 to 28 come from runs on commit 0327783: a place and route of eight L
      - tapcell at the in-row tap pitch (34.56 um) left two rows of the eight-lane probe without a tap, because it staggers the rows and sets taps twice the distance apart within a row. The kit's deck gave 11 LU.a and 11 LU.b errors.
      - breaks the block
      - The flow passes half the in-row pitch (17.28 um) as tapcell's distance.
-     - The placement recipe of the README, run by tests/test_recipes.py, places TAP at half the rule table's pitch and finds a tap in every row, and at 34.56 um a row without one. The routed check is not built yet (pending ``nuxio:routed``).
+     - The placement recipe of the README, run by tests/test_recipes.py, places TAP at half the rule table's pitch and finds a tap in every row, and at 34.56 um a row without one. block/flow.tcl takes the distance from the rule table (nuxio/block.py, tested at half the pitch), and the central block with its 18 taps passes the check routed, LU.a and LU.b included, in ``signoff run signoff/nuxio.toml`` on commit cb0964a.
    * - 19
      - pdngen's default trim stopped the Metal3 VDD12 stripe at the outermost VDD12 strap, so three LSUP_X1 at the row ends had no VDD12. Routing and DRC stayed clean, and only LVS and check_power_grid saw it.
      - breaks the block silently
      - pdngen runs with -skip_trim, and the flow fails on an instance that check_power_grid finds unconnected on any of the three nets.
-     - Not built yet. It comes with the block flow (pending ``nuxio:routed``).
+     - block/flow.tcl runs pdngen with -skip_trim and check_power_grid on VDD33, VDD12 and VSS, and stops on an unconnected instance. tests/test_block.py runs a copy without -skip_trim, with LSUP_X1 tx_up0 held at the start of the second row, and finds it stopped on "Unconnected instance tx_up0/VDD12". The same placement with -skip_trim passes. The central block passes LVS in the check routed in ``signoff run signoff/nuxio.toml`` on commit cb0964a.
    * - 20
      - No LEF pin carried ANTENNAGATEAREA or ANTENNADIFFAREA, so check_antennas reported zero violations while LSUP_X1's A reaches thin sg13_lv gates.
      - may hide antenna damage in a block
      - Every signal pin carries the gate area (inputs) or the drain diffusion (outputs) that it reaches in the drawn layout, in the kit's LEF form. The VDD12 pin no longer carries SHAPE ABUTMENT.
-     - tests/test_lef.py: ``test_input_gate_area_against_the_schematic`` (INV_X1's A 0.834 um2 and LSUP_X1's A 1.087 um2 against hand counts of W x L), ``test_output_diffusion_area_against_the_devices``, ``test_antenna_fault`` (an input that reaches no gate fails), ``test_only_the_edge_rails_abut``, and ``test_check_antennas_uses_the_gate_areas``, in which OpenROAD's check_antennas finds the one long wire on LSUP_X1's A and finds nothing with the LEF of commit 0327783.
+     - tests/test_lef.py: ``test_input_gate_area_against_the_schematic`` (INV_X1's A 0.834 um2 and LSUP_X1's A 1.087 um2 against hand counts of W x L), ``test_output_diffusion_area_against_the_devices``, ``test_antenna_fault`` (an input that reaches no gate fails), ``test_only_the_edge_rails_abut``, and ``test_check_antennas_uses_the_gate_areas``, in which OpenROAD's check_antennas finds the one long wire on LSUP_X1's A and finds nothing with the LEF of commit 0327783. block/flow.tcl runs check_antennas on the routed central block with these areas and prints the count, which was 0 in ``make block`` on commit cb0964a. The flow does not stop on it.
    * - 21
      - Yosys's ABC aborted in its Liberty reader, because every table of 9 x 9 or 6 x 5 indices named the one 5 x 5 template.
      - breaks synthesis with the library

@@ -11,7 +11,7 @@ CI must end within 60 minutes on a machine of 2 cores, which runs the flow two t
 | rule cases (one run_drc.py run, density rules off) | 2 min | |
 | cell build and extraction | 1 min | 5 min |
 | characterisation, 16 cells, 2 Liberty corners | 4 min | 15 min |
-| block flow to routed GDS | 4 min | not a stage yet |
+| block flow to routed GDS | 4 min | 5 min |
 | signoff run, with the faults | 7 min | 30 min |
 | total | 20 min | |
 
