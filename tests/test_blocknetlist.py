@@ -22,6 +22,67 @@ def run(capsys, source, routed):
     return code, out.splitlines(), err
 
 
+# EDITED CASES
+# Each case is source.v or routed.v with (old, new) replacements made in turn. Every old text must occur exactly once
+# in the text as edited so far, so that a change to the base file stops the case instead of testing something else.
+
+SEL33_LO = [(f"rx_dn{lane} (.A(PAD_IN[{lane}]),\n    .SEL33(sel33_lo),",
+             f"rx_dn{lane} (.A(PAD_IN[{lane}]),\n    .SEL33(sel33_lo_1),") for lane in range(4)]
+
+EDITS = {
+    "dropped": ("routed", [(" INV_X1 tx_inv3 (.A(tx_h[3]),\n    .Y(tx_hn[3]));\n", "")]),
+    "inserted": ("routed", [  # an INV_X1 pair on the port TXD[0], as port buffering would insert it
+        (" wire [7:0] tx_hn;\n", " wire [7:0] tx_hn;\n wire net1;\n wire net2;\n"),
+        ("    .Y(RXD[7]));\n", "    .Y(RXD[7]));\n INV_X1 input1 (.A(TXD[0]),\n    .Y(net1));\n"
+                               " INV_X1 input2 (.A(net1),\n    .Y(net2));\n"),
+        ("tx_up0 (.A(TXD[0]),", "tx_up0 (.A(net2),")]),
+    "moved": ("routed", [("tx_iso5 (.A(tx_hn[5]),", "tx_iso5 (.A(tx_hn[6]),")]),
+    "cell": ("routed", [(" INV_X1 tx_inv3 (", " LSUP_X1 tx_inv3 (")]),
+    "filler_named": ("routed", [(" INV_X1 tx_inv3 (.A(tx_h[3]),\n    .Y(tx_hn[3]));", " FILL2 tx_inv3 ();")]),
+    "pin_missing": ("routed", [("tx_iso2 (.A(tx_hn[2]),\n    .ISO(ISO),\n", "tx_iso2 (.A(tx_hn[2]),\n")]),
+    "pin_extra": ("routed", [("tx_inv1 (.A(tx_h[1]),\n", "tx_inv1 (.A(tx_h[1]),\n    .VDD33(VDD33),\n")]),
+    "open_pin": ("routed", [(".Y(tx_hn[1]));", ".Y());")]),
+    "renamed": ("routed", [(" wire sel33_lo;", " wire sel33_lo_1;"),
+                           (".Y(sel33_lo));", ".Y(sel33_lo_1));")] + SEL33_LO),
+    "escaped_bit": ("routed", [  # a scalar net named tx_h[0], which is not the bit tx_h[0]
+        (" wire [7:0] tx_hn;\n", " wire [7:0] tx_hn;\n wire \\tx_h[0] ;\n"),
+        ("tx_inv0 (.A(tx_h[0]),", "tx_inv0 (.A(\\tx_h[0] ),"),
+        (".Y(tx_h[0]));", ".Y(\\tx_h[0] ));")]),
+    "direction": ("routed", [(" output [7:0] RXD;", " inout [7:0] RXD;")]),
+    "extra_port": ("routed", [("    TXN,\n", "    TXN,\n    OE,\n"),
+                              (" output [7:0] TXN;\n", " output [7:0] TXN;\n input OE;\n")]),
+    "extra_supply": ("routed", [  # VDD is not one of the supply ports
+        ("    VDD12);", "    VDD12,\n    VDD);"), (" inout VDD12;\n", " inout VDD12;\n inout VDD;\n")]),
+    "supply_input": ("routed", [(" inout VDD12;", " input VDD12;")]),
+    "port_missing": ("routed", [  # SEL33 a wire instead of a port
+        ("    SEL33,\n", ""), (" input SEL33;\n", ""), (" wire sel33_h;\n", " wire SEL33;\n wire sel33_h;\n")]),
+    "port_range": ("routed", [(" input [7:0] TXD;", " input [8:0] TXD;")]),
+    "module_name": ("routed", [("module central (", "module central_routed (")]),
+    "open_source": ("source", [("tx_iso2 (.A(tx_hn[2]), .ISO(ISO),", "tx_iso2 (.A(tx_hn[2]), .ISO(),")]),
+    "tap_source": ("source", [("  LSUP_X1 sel_up (", "  TAP tap0 ();\n  LSUP_X1 sel_up (")]),
+}
+
+
+def netlist(tmp_path, name):
+    if name not in EDITS:
+        return CASES / f"{name}.v"
+    base, edits = EDITS[name]
+    text = (CASES / f"{base}.v").read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, f"{name}: {old!r} is not in the edited {base}.v exactly once"
+        text = text.replace(old, new)
+    path = tmp_path / f"{name}.v"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("old", [" FILL8 FILLER_0_0 ();", "    .ISO(ISO),"], ids=["none", "several"])
+def test_edit_that_does_not_match_once_fails(tmp_path, monkeypatch, old):
+    monkeypatch.setitem(EDITS, "stale", ("routed", [(old, "")]))
+    with pytest.raises(AssertionError, match=r"stale: .* is not in the edited routed.v exactly once"):
+        netlist(tmp_path, "stale")
+
+
 # MATCHES
 
 def test_routed_case_matches_the_block(capsys):
@@ -36,8 +97,8 @@ def test_escaped_identifiers_match_plain_ones(capsys):
     assert run(capsys, SOURCE, CASES / "escaped.v") == (0, ["block netlist: 37 instances, 90 connections match"], "")
 
 
-def test_open_pin_matches_a_pin_left_out(capsys):
-    result = run(capsys, CASES / "open_source.v", CASES / "pin_missing.v")
+def test_open_pin_matches_a_pin_left_out(capsys, tmp_path):
+    result = run(capsys, netlist(tmp_path, "open_source"), netlist(tmp_path, "pin_missing"))
     assert result == (0, ["block netlist: 37 instances, 89 connections match"], "")
 
 
@@ -88,8 +149,8 @@ RENAMED = [f"connection changed: {pin} sel33_lo -> sel33_lo_1"
     ("source", "module_name", ["module name changed: central -> central_routed"]),
     ("tap_source", "routed", ["tap or filler in source: tap0 (TAP)"]),
 ])
-def test_difference_is_reported(capsys, source, routed, expected):
-    code, lines, err = run(capsys, CASES / f"{source}.v", CASES / f"{routed}.v")
+def test_difference_is_reported(capsys, tmp_path, source, routed, expected):
+    code, lines, err = run(capsys, netlist(tmp_path, source), netlist(tmp_path, routed))
     assert (code, err) == (1, "")
     assert lines == expected + [f"block netlist: {len(expected)} differences"]
 
@@ -166,8 +227,8 @@ def test_source_without_instances_fails(capsys):
     ("routed", 0, "block netlist: 37 instances, 90 connections match"),
     ("dropped", 1, "block netlist: 1 differences"),
 ])
-def test_command_exit_code(routed, code, last):
-    result = subprocess.run([sys.executable, "-m", "nuxio.blocknetlist", str(SOURCE), str(CASES / f"{routed}.v")],
+def test_command_exit_code(tmp_path, routed, code, last):
+    result = subprocess.run([sys.executable, "-m", "nuxio.blocknetlist", str(SOURCE), str(netlist(tmp_path, routed))],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == code
     assert result.stdout.splitlines()[-1] == last
