@@ -28,6 +28,15 @@ def command_bench_environment(tmp_path, monkeypatch, corner, settings, netlist_t
     return settings
 
 
+def printed(text, pattern):
+    found = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        assert match, f"not a figure line: {line!r}"
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH that prints the given text, writes the given files into its folder and exits with the

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import command_bench_environment
+from conftest import command_bench_environment, printed
 from nuxio import blocktiming, energy, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,15 +37,6 @@ def judged(text):
 def replace_once(text, old, new):
     assert text.count(old) == 1, f"{old!r} is not in the captured output exactly once"
     return text.replace(old, new)
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"not a figure line: {line!r}"
-        found[match.group(1)] = float(match.group(2))
-    return found
 
 
 @pytest.fixture(scope="session")
@@ -414,7 +405,7 @@ def test_command_at_typ_prints_every_figure(routed, tmp_path, capsys, monkeypatc
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert blocktiming.main(["--corner", "typ", "--out", str(tmp_path)]) == 0
     streams = capsys.readouterr()
-    found = printed(streams.out)
+    found = printed(streams.out, FIGURE)
     assert list(found) == NAMES
     assert found["worst_slack_ns"] == min(found["setup_slack_ns"], found["hold_slack_ns"])
     assert "worst setup path TXD[" in streams.err and "supply ports VDD33, VDD12, VSS" in streams.err

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import schematics
-from conftest import command_bench_environment
+from conftest import command_bench_environment, printed
 from nuxio import coreoff, energy, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "coreoff"
@@ -30,15 +30,6 @@ def fake_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ISOLO_X1 A ISO Y VDD33 VSS\n.ends\n")
     return netlist
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"not a figure line: {line!r}"
-        found[match.group(1)] = float(match.group(2))
-    return found
 
 
 # CELL WITH THE CORE OFF
@@ -207,7 +198,7 @@ def signoff_environment(tmp_path, table, monkeypatch):
 def test_command_bench_prints_every_figure(signoff_environment, fake_ngspice, capsys):
     fake_ngspice((CASES / "isolo_typ.out").read_text(), files={"sweep_0.txt": SWEEP})
     assert coreoff.main(["ISOLO_X1"]) == 0
-    assert list(printed(capsys.readouterr().out)) == NAMES
+    assert list(printed(capsys.readouterr().out, FIGURE)) == NAMES
     deck = (Path(signoff_environment["SIGNOFF_DIR"]) / "deck.sp").read_text()
     assert f".include {signoff_environment['SIGNOFF_HEADER']}" in deck
     assert f".include {signoff_environment['SIGNOFF_NETLIST']}" in deck

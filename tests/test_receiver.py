@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import schematics
-from conftest import command_bench_environment
+from conftest import command_bench_environment, printed
 from nuxio import energy, receiver, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "receiver"
@@ -36,15 +36,6 @@ def fake_netlist(tmp_path):
     netlist.write_text(".subckt LSDN_X1 A SEL33 Y VDD12 VDD33 VSS\n.ends\n.subckt INV_X1 A Y VDD33 VSS\n.ends\n"
                        ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
     return netlist
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"not a figure line: {line!r}"
-        found[match.group(1)] = float(match.group(2))
-    return found
 
 
 # PINS AND DECKS
@@ -266,7 +257,7 @@ def test_command_prints_the_lower_bound_and_says_so(fake_ngspice, tmp_path, caps
                           "--out", str(tmp_path / "run")])
     captured = capsys.readouterr()
     assert code == 0
-    found = printed(captured.out)
+    found = printed(captured.out, FIGURE)
     assert list(found) == ["delay33_rise_ns", "delay33_fall_ns", "delay33_ns",
                            "delay12_rise_ns", "delay12_fall_ns", "delay12_ns"]
     assert found["delay33_ns"] == found["delay12_ns"] == receiver.WINDOW_NS
@@ -283,7 +274,7 @@ def signoff_environment(tmp_path, table, monkeypatch):
 def test_command_bench_prints_four_figures(signoff_environment, fake_ngspice, coarse, capsys):
     fake_ngspice((CASES / "typ_threshold.out").read_text(), files=SWEEPS)
     assert receiver.main(["threshold", "LSDN_X1"]) == 0
-    found = printed(capsys.readouterr().out)
+    found = printed(capsys.readouterr().out, FIGURE)
     assert list(found) == ["threshold33_v", "threshold33_ratio", "threshold12_v", "threshold12_ratio"]
     deck = (Path(signoff_environment["SIGNOFF_DIR"]) / "deck.sp").read_text()
     assert f".include {signoff_environment['SIGNOFF_HEADER']}" in deck
