@@ -1,6 +1,4 @@
-# Checks of the central block's flow, sourced by block/flow.tcl. route_violations needs only Tcl, so the
-# tests can run it in tclsh; empty_sites reads the OpenROAD database.
-
+# ROUTE REPORT
 # Violations in the detailed router's report (detailed_route -output_drc). Each violation starts with a
 # "violation type:" line and carries its sources, bounding box and sometimes a comment. A missing report or
 # a line of another form is an error, never a count of zero.
@@ -28,6 +26,7 @@ proc route_violations {report} {
     return $count
 }
 
+# EMPTY SITES
 # Sites of every row that no instance covers. Each gap is printed with its row and span.
 proc empty_sites {block} {
     set empty 0

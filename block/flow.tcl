@@ -1,13 +1,6 @@
-# Place and route of the central block (block/central.v) on the Nuxio library, in OpenROAD.
-# Run by `make block` from the repository's root:
-#     openroad -exit -no_init -threads N block/flow.tcl
-# with BLOCK_DIR (the run folder, which holds template.tcl from nuxio/block.py and rcx.rules, a copy of the
-# kit platform's OpenRCX rules) and PDK_ROOT in the environment.
-#
-# The flow stops with an error on a site left empty, an instance that check_power_grid finds off VDD33,
-# VDD12 or VSS, and any violation left by the detailed router. It writes central.odb, central.def,
-# central.v (the routed netlist, without taps and fillers' supplies), central.spef and the reports.
-
+# SETTINGS
+# make block gives the run folder in BLOCK_DIR, with template.tcl from nuxio/block.py and a copy of the
+# platform's OpenRCX rules.
 set block_dir $env(BLOCK_DIR)
 source $block_dir/template.tcl
 source [file join [file dirname [info script]] checks.tcl]

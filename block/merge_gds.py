@@ -1,12 +1,3 @@
-"""The central block's GDS: the routed DEF in KLayout, with our cells' GDS read over the LEF macros.
-
-    python block/merge_gds.py DEF GDS_DIR OUT.gds
-
-The kit's LEF/DEF layer map gives the routing layers, and the DEF's pins are labelled on the metal's text
-layer. Each macro takes its layout from GDS_DIR/CELL.gds; a cell of the DEF without one is an error, as is a
-GDS whose top cell has another name.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -21,6 +12,7 @@ def kit_file(*parts):
 
 
 def merge(def_path, gds_dir, out):
+    """Read the routed DEF with the kit's layer map, each macro taking its layout from GDS_DIR/CELL.gds."""
     gds_dir = Path(gds_dir)
     macros = []
     for cell in CELL_LEF:
@@ -66,5 +58,5 @@ def merge(def_path, gds_dir, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: python block/merge_gds.py DEF GDS_DIR OUT.gds")
     merge(*sys.argv[1:])

@@ -1,12 +1,3 @@
-"""The central block's flow settings, taken from the rule table.
-
-    python -m nuxio.block template OUT.tcl
-
-writes the Tcl variables that block/flow.tcl sources: the site, the row height, the routing tracks, the
-VDD12 row track and the tap distance. tapcell staggers the rows and sets the taps of one row two distances
-apart, so the distance is half of the table's in-row tap pitch.
-"""
-
 import argparse
 import sys
 
@@ -33,6 +24,7 @@ def settings(rules=None):
         ("m2_pitch", template["m2_pitch"]),
         ("rail_width", template["rail_width"]),
         ("vdd12_y", vdd12_y),
+        # tapcell staggers the rows and sets the taps of one row two distances apart.
         ("tap_distance", rules.snap(tap_pitch / 2)),
     ]
 
@@ -45,7 +37,7 @@ def template_tcl(rules=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nuxio.block", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m nuxio.block", description="Write the central block's flow settings from the rule table.")
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("template", help="write the flow's Tcl settings")
     write.add_argument("out")

@@ -1,17 +1,3 @@
-"""Holds the routed netlist of a block to its source netlist.
-
-    python -m nuxio.blocknetlist SOURCE.v ROUTED.v
-
-Both files must be structural Verilog of one module: port, wire and direction declarations, and instances
-with named connections to a net, a bit of a bus or nothing. The routed netlist must hold exactly the
-instances, cells, connections and ports of the source. Its TAP and filler instances are left out, and it
-may add the supply ports VDD33, VSS and VDD12 as inout. Nets are compared by name, so a net that the tool
-renamed fails even where every pin on it is kept. An open pin and a pin left out of the list are the same.
-The order of ports, declarations and instances is not compared.
-
-Exits 0 on a match, 1 on any difference and 2 on a file that cannot be read.
-"""
-
 import argparse
 import re
 import sys
@@ -297,6 +283,8 @@ class Reader:
 
 
 def read(path):
+    """One structural Verilog module: port, wire and direction declarations, and instances with named
+    connections to a net, a bit of a bus or nothing. Anything else is a NetlistError that names its line."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -310,7 +298,14 @@ def read(path):
 # COMPARISON
 
 def compare(source, routed):
-    """The differences as printed lines, and the numbers of instances and connections that match."""
+    """The differences as printed lines, and the numbers of instances and connections that match.
+
+    The routed netlist must hold exactly the instances, cells, connections and ports of the source. Its TAP
+    and filler instances are left out, and it may add the supply ports VDD33, VSS and VDD12 as inout. Nets
+    are compared by name, so a net that the tool renamed fails even where every pin on it is kept. An open
+    pin and a pin left out of the list are the same. The order of ports, declarations and instances is not
+    compared.
+    """
     differences = []
     if source.module != routed.module:
         differences.append(f"module name changed: {show_name(source.module)} -> {show_name(routed.module)}")
@@ -369,7 +364,8 @@ def compare(source, routed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nuxio.blocknetlist", description=__doc__.splitlines()[0])
+    """Exit 0 on a match, 1 on any difference and 2 on a file that cannot be read."""
+    parser = argparse.ArgumentParser(prog="python -m nuxio.blocknetlist", description="Hold the routed netlist of a block to its source netlist.")
     parser.add_argument("source", help="the block's structural netlist")
     parser.add_argument("routed", help="the netlist that the flow wrote")
     args = parser.parse_args(argv)
