@@ -299,6 +299,8 @@ The flow stops with an error on any detailed-route violation, any site that no i
 
 tests/test_block.py runs patched copies of the flow: one FILL1 removed must stop it with one empty site, pdngen without -skip_trim and a shifter held at the start of a row must stop it in check_power_grid, and the same shifter with -skip_trim must pass.
 
+In `make block` on commit 4f324a5, tapcell placed 18 TAP and filler placement 168 fillers (223 instances in all). The 37 cells take 1,422 um2 of the 2,903 um2 core (49 %). The detailed router ended with no violation, check_antennas found none, and OpenROAD's steps took about 4 s. The routed DEF is the same with 1, 2 and 8 threads. `signoff run` passed the check routed on commit cb0964a: the kit's DRC deck found nothing in the merged GDS, and LVS matched its 370 devices.
+
 ### Timing
 
 nuxio/blocktiming.py times the routed block. `signoff run` calls it as the bench block_timing at typ and slow, the corners of the block_slack row. OpenSTA reads our Liberty and the kit's standard-cell Liberty of the same corner (sg13g2_stdcell_typ_1p20V_25C at typ, sg13g2_stdcell_slow_1p08V_125C at slow), the routed netlist and SPEF in build/block, and block/block.sdc. The SDC sets a virtual clock of 10 ns with 3 ns (30 %) for the paths outside the block at every input and output, drives TXD and SEL33 by sg13g2_inv_1 and ISO and PAD_IN by INV_X1, and loads every output with 10 fF. The bench prints the worst setup and hold slack and the least of the two (worst_slack_ns), which the row holds at 0 or more. After `make block` and `make extract build/extracted/sg13g2_inv_1.spice` it runs by hand as `python3 -m nuxio.blocktiming --corner typ`.
