@@ -8,6 +8,20 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 
+def pytest_collection_finish(session):
+    """Start the long runs of the kit's deck in the background once the tests that need them are collected."""
+    modules = {item.module for item in session.items if item.module is not None}
+    for module in sorted(modules, key=lambda module: module.__name__):
+        start = getattr(module, "start_early", None)
+        if start is not None:
+            start()
+
+
+def pytest_sessionfinish(session):
+    from kitdrc import stop_all
+    stop_all()
+
+
 def command_bench_environment(tmp_path, monkeypatch, corner, settings, netlist_text):
     """The variables and files that signoff gives a command bench at one corner, made the same way."""
     from nuxio import spice

@@ -17,37 +17,71 @@ DRC_TIMEOUT = 300  # s, the rule cases took 107 s on one core with 151 cases
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
-def run_drc(gds, run_dir):
-    """Run the main and extra rules with density off; return the merged report and the time taken."""
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    if not RUN_DRC.is_file():
-        pytest.fail(f"no DRC runner at {RUN_DRC}")
-    command = [sys.executable, str(RUN_DRC), f"--path={gds}", f"--run_dir={run_dir}", "--no_density",
-               "--run_mode=deep", "--density_thr=1"]
-    log = run_dir / "run_drc.out"
-    start = time.monotonic()
-    with open(log, "w") as output:
-        # run in its own session, so a time-out can stop the klayout children too
-        process = subprocess.Popen(command, cwd=run_dir, stdout=output, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
+RUNNING = []
+
+
+class DrcRun:
+    """One run of the kit's deck, main and extra rules with density off, started in the background."""
+
+    def __init__(self, gds, run_dir):
+        self.run_dir = Path(run_dir)
+        self.log = self.run_dir / "run_drc.out"
+        self.process = None
+        self.problem = None
+        if shutil.which("klayout") is None:
+            self.problem = "klayout is not on PATH"
+            return
+        if not RUN_DRC.is_file():
+            self.problem = f"no DRC runner at {RUN_DRC}"
+            return
+        command = [sys.executable, str(RUN_DRC), f"--path={gds}", f"--run_dir={run_dir}", "--no_density",
+                   "--run_mode=deep", "--density_thr=1"]
+        self.start = time.monotonic()
+        with open(self.log, "w") as output:
+            # run in its own session, so a time-out can stop the klayout children too
+            self.process = subprocess.Popen(command, cwd=run_dir, stdout=output, stderr=subprocess.STDOUT,
+                                            start_new_session=True)
+        RUNNING.append(self.process)
+
+    def report(self):
+        """Wait for the run; return the merged report and the time taken."""
+        if self.problem:
+            pytest.fail(self.problem)
         try:
-            status = process.wait(timeout=DRC_TIMEOUT)
+            status = self.process.wait(timeout=max(1, DRC_TIMEOUT - (time.monotonic() - self.start)))
         except subprocess.TimeoutExpired:
+            os.killpg(self.process.pid, signal.SIGKILL)
+            self.process.wait()
+            pytest.fail(f"DRC run exceeded {DRC_TIMEOUT} s, see {self.log}")
+        elapsed = time.monotonic() - self.start
+        text = self.log.read_text(errors="replace")
+
+        # run_drc.py exits 1 both for violations and for most failures, so the log decides
+        finished = "KLayout DRC Check Failed: Violations" in text or "KLayout DRC Check Passed" in text
+        if status not in (0, 1) or not finished or "Traceback" in text or "generated an exception" in text:
+            pytest.fail(f"DRC run failed (exit status {status}), see {self.log}")
+        reports = sorted(self.run_dir.glob("*.lyrdb"))
+        if len(reports) != 1:
+            pytest.fail(f"expected one merged report in {self.run_dir}, found {len(reports)}")
+        return reports[0], elapsed
+
+
+def stop_all():
+    """Stop every run still going, so none outlives the test session."""
+    for process in RUNNING:
+        if process.poll() is None:
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
-            pytest.fail(f"DRC run exceeded {DRC_TIMEOUT} s, see {log}")
-    elapsed = time.monotonic() - start
-    text = log.read_text(errors="replace")
 
-    # run_drc.py exits 1 both for violations and for most failures, so the log decides
-    finished = "KLayout DRC Check Failed: Violations" in text or "KLayout DRC Check Passed" in text
-    if status not in (0, 1) or not finished or "Traceback" in text or "generated an exception" in text:
-        pytest.fail(f"DRC run failed (exit status {status}), see {log}")
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if len(reports) != 1:
-        pytest.fail(f"expected one merged report in {run_dir}, found {len(reports)}")
-    return reports[0], elapsed
+
+def run_drc(gds, run_dir):
+    """Run the deck and wait for it; return the merged report and the time taken."""
+    return DrcRun(gds, run_dir).report()
+
+
+def usable_cores():
+    """The cores this process may run on, which taskset can make fewer than the machine has."""
+    return len(os.sched_getaffinity(0))
 
 
 def read_report(path):

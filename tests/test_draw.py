@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -11,7 +10,7 @@ from nuxio import cdl
 from nuxio.draw import Box, Cell, DrawError
 from nuxio.rules import table
 
-from kitdrc import marker_box, read_report, run_drc
+from kitdrc import DrcRun, marker_box, read_report, run_drc, usable_cores
 from layouts import load_layout, vdd12_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -305,9 +304,13 @@ def test_vdd12_pin_too_short_for_its_area_fails():
 # PLACEMENTS IN THE KIT'S DECK
 
 PLACEMENT_RUNS = 4
+# The deck runs take about a minute each, so conftest starts them as soon as the tests are collected.
+PLACED = {}
 
-@pytest.fixture(scope="module")
-def placements():
+
+def start_early():
+    if PLACED:
+        return
     spec = importlib.util.spec_from_file_location("placements", ROOT / "tests" / "cases" / "draw" / "placements.py")
     drawer = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(drawer)
@@ -316,18 +319,23 @@ def placements():
     run_dir = Path(tempfile.mkdtemp(prefix="placements_", dir=build))
 
     # The cases are split over several DRC runs at once, because one run of the deck takes one core.
-    parts = max(1, min(PLACEMENT_RUNS, os.cpu_count() or 1))
-    outlines, folders = {}, []
+    parts = max(1, min(PLACEMENT_RUNS, usable_cores()))
+    outlines, runs = {}, []
     for part in range(parts):
         folder = run_dir / f"part{part}"
         folder.mkdir()
         outlines.update(drawer.draw(folder / "placements.gds", part, parts))
-        folders.append(folder)
-    with ThreadPoolExecutor(max_workers=parts) as pool:
-        reports = list(pool.map(lambda folder: run_drc(folder / "placements.gds", folder)[0], folders))
+        runs.append(DrcRun(folder / "placements.gds", folder))
+    PLACED.update(drawer=drawer, outlines=outlines, runs=runs)
+
+
+@pytest.fixture(scope="module")
+def placements():
+    start_early()
+    drawer, outlines = PLACED["drawer"], PLACED["outlines"]
     categories, markers = set(), []
-    for report in reports:
-        names, found_markers = read_report(report)
+    for run in PLACED["runs"]:
+        names, found_markers = read_report(run.report()[0])
         categories |= names
         markers += found_markers
     found = {name: set() for name in outlines}

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kitdrc import marker_box, read_report, run_drc
+from kitdrc import DrcRun, marker_box, read_report
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWER = ROOT / "tests" / "cases" / "rules" / "draw_cases.py"
@@ -97,22 +97,35 @@ def read_pending():
     return listed
 
 
-@pytest.fixture(scope="module")
-def outcome():
+# The deck run takes about two minutes on one core, so conftest starts it as soon as the tests are collected.
+STARTED = {}
+
+
+def start_early():
+    if STARTED:
+        return
     drawer = load_drawer()
-    entries = read_table()
     build = ROOT / "build" / "tests"
     build.mkdir(parents=True, exist_ok=True)
     run_dir = Path(tempfile.mkdtemp(prefix="rule_cases_", dir=build))
     gds = run_dir / "rule_cases.gds"
-    if drawer.main([str(gds), "--table", str(TABLE)]) != 0:
-        pytest.fail("draw_cases.py could not draw the rule cases")
+    STARTED.update(drawer=drawer, gds=gds, drawn=drawer.main([str(gds), "--table", str(TABLE)]) == 0)
+    if STARTED["drawn"]:
+        STARTED["run"] = DrcRun(gds, run_dir)
 
-    cases = read_cases(gds, drawer, entries)
-    report, elapsed = run_drc(gds, run_dir)
+
+@pytest.fixture(scope="module")
+def outcome():
+    start_early()
+    if not STARTED["drawn"]:
+        pytest.fail("draw_cases.py could not draw the rule cases")
+    drawer = STARTED["drawer"]
+    entries = read_table()
+    cases = read_cases(STARTED["gds"], drawer, entries)
+    report, elapsed = STARTED["run"].report()
     categories, markers = read_report(report)
     found, stray = assign(markers, cases, drawer)
-    print(f"DRC run: {elapsed:.1f} s, {len(cases)} cases, {len(markers)} markers, {run_dir}")
+    print(f"DRC run: {elapsed:.1f} s, {len(cases)} cases, {len(markers)} markers, {STARTED['gds'].parent}")
     return {
         "entries": entries, "drawer": drawer, "cases": cases, "categories": categories,
         "found": found, "stray": stray, "failing": judge(found),
