@@ -65,3 +65,22 @@ The two cells added their drawn checks, Liberty at two corners, the receiver ben
 - The diagonal placements now hold 512 cases. One run of the kit's deck over all of them took 166 s, so the test splits them over four runs at once (two on a 2-core machine), which brought the 8-core test stage down from 441 s to 328 s.
 - On 2 cores the test stage takes 414 s of its 480 s time-out, the least margin of any stage. The rule cases (one deck run of about 110 s) and the placements are the largest parts.
 - Characterisation grew the most. LSDN_X1 and ISOLO_X1 have two inputs each, and LSDN_X1's runs wait out the slow edges of its VDD12 stage. On 2 cores it took 2.8 times as long as on 8.
+
+### With the central block
+
+The central block added the block stage (`make block`: the OpenROAD flow, the merged GDS and the netlist check), the block timing bench at typ and slow in the sign-off run, the check routed, and the tests of the flow, the netlist check and the timing bench. Both runs were made in fresh clones of commit 3aa98be with an empty HOME, as `bash .ci/run` and as `taskset -c 0,1 bash .ci/run`. Both ended in SIGNOFF OPEN.
+
+| stage | 8 cores | 2 cores (taskset -c 0,1) |
+|---|---|---|
+| install | 1 s | 1 s |
+| tests (make test, 1,277 tests, with extraction and the block) | 218 s | 351 s |
+| cells (GDS and LEF) | 8 s | 8 s |
+| characterise (extraction, Liberty at two corners, Verilog) | 196 s | 519 s |
+| block (OpenROAD flow, merged GDS, netlist check) | 3 s | 3 s |
+| signoff run, with the four faults | 67 s | 183 s |
+| whole of .ci/run | 493 s | 1065 s |
+
+- The block stage takes seconds: the 37 cells place and route in about 4 s of OpenROAD, and the routed DEF is the same with 1, 2 and 8 threads.
+- The tests now start the deck runs of the rule cases and of the diagonal placements as soon as pytest has collected them, so that they run beside the other tests. The test stage fell from 461 s to 218 s on 8 cores (a clean clone of commit f9a9dd4 against one of 3aa98be, the former with other runs on the machine) and from 414 s to 351 s on 2 cores, against its 480 s time-out.
+- On 2 cores the characterise stage takes 519 s of its 900 s time-out, now the least margin of any stage.
+- The wall-clock bound of INV_X1's characterisation in tests/test_characterize.py (15 s) failed on 2 cores beside the background deck runs, at 30.6 s, in a clean clone of commit 38f7f9f. It stands as a listed miss, and the test holds the number of ngspice runs instead.
