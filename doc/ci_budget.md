@@ -83,4 +83,4 @@ The central block added the block stage (`make block`: the OpenROAD flow, the me
 - The block stage takes seconds: the 37 cells place and route in about 4 s of OpenROAD, and the routed DEF is the same with 1, 2 and 8 threads.
 - The tests now start the deck runs of the rule cases and of the diagonal placements as soon as pytest has collected them, so that they run beside the other tests. The test stage fell from 461 s to 218 s on 8 cores (a clean clone of commit f9a9dd4 against one of 3aa98be, the former with other runs on the machine) and from 414 s to 351 s on 2 cores, against its 480 s time-out.
 - On 2 cores the characterise stage takes 519 s of its 900 s time-out, now the least margin of any stage.
-- The wall-clock bound of INV_X1's characterisation in tests/test_characterize.py (15 s) failed on 2 cores beside the background deck runs, at 30.6 s, in a clean clone of commit 38f7f9f. It stands as a listed miss, and the test holds the number of ngspice runs instead.
+- The wall-clock bound of INV_X1's characterisation in tests/test_characterize.py (15 s) failed on 2 cores beside the background deck runs, at 30.6 s, in a clean clone of commit 38f7f9f. It stands as a listed miss (an xfail that does not fail CI), and the test holds the number of ngspice runs instead. In the runs above it failed again on 2 cores and passed on 8.
