@@ -62,11 +62,14 @@ $(BLOCK_DIR)/template.tcl: nuxio/block.py nuxio/rules.py rules/sg13g2.toml
 	mkdir -p $(BLOCK_DIR)
 	$(PYTHON) -m nuxio.block template $@
 
-$(BLOCK_DIR)/central.odb: block/central.v block/flow.tcl $(BLOCK_DIR)/template.tcl $(wildcard views/lef/*.lef) views/lib/nuxio_typ.lib
+# A failed check removes the database, so the next make runs the flow again.
+$(BLOCK_DIR)/central.odb: block/central.v block/flow.tcl block/checks.tcl $(BLOCK_DIR)/template.tcl \
+		$(wildcard views/lef/*.lef) views/lib/nuxio_typ.lib nuxio/blocknetlist.py
 	cp $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules $(BLOCK_DIR)/rcx.rules
 	BLOCK_DIR=$(BLOCK_DIR) openroad -exit -no_init -threads $(JOBS) block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 \
-		|| { tail -n 40 $(BLOCK_DIR)/flow.log; exit 1; }
+		|| { tail -n 40 $(BLOCK_DIR)/flow.log; rm -f $@; exit 1; }
 	grep -E "^(detailed route violations|rows|antenna violations|flow done)" $(BLOCK_DIR)/flow.log
+	$(PYTHON) -m nuxio.blocknetlist block/central.v $(BLOCK_DIR)/central.v || { rm -f $@; exit 1; }
 
 $(BLOCK_DIR)/central.gds: $(BLOCK_DIR)/central.odb block/merge_gds.py $(GDS)
 	$(PYTHON) block/merge_gds.py $(BLOCK_DIR)/central.def build/gds $@
