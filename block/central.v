@@ -1,12 +1,4 @@
-// Central block of the Nuxio library: eight receive-and-transmit lanes built from the central cells
-// LSUP_X1, LSDN_X1, ISOLO_X1 and INV_X1. The flow adds TAP and the fillers, and marks every instance
-// dont_touch (block/flow.tcl).
-//
-// Lane i:  TXD[i] (1.2 V) -> LSUP_X1 -> INV_X1 -> ISOLO_X1 -> TXN[i] (3.3 V), so TXN = !TXD & !ISO,
-//          held low while ISO is high;
-//          PAD_IN[i] (pad level) -> LSDN_X1 -> RXD[i] (1.2 V), at the level that SEL33 selects.
-// SEL33 (1.2 V) is shifted once by LSUP_X1, and two INV_X1 pairs fan it out to the LSDN_X1 of
-// lanes 0 to 3 and 4 to 7.
+// Central block of eight lanes, with TXN = !TXD & !ISO and RXD = PAD_IN at the level that SEL33 selects.
 module central (TXD, SEL33, ISO, PAD_IN, TXN, RXD);
   input [7:0] TXD;
   input SEL33;

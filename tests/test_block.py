@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -158,3 +159,63 @@ def test_shifter_at_a_row_end_reaches_vdd12(tmp_path):
     result = run_patched_flow(tmp_path, CASES / "row_end_shifter.patch")
     assert result.returncode == 0, result.stdout[-2000:]
     assert "All shapes on net VDD12 are connected." in result.stdout
+
+
+# FUNCTION IN ICARUS VERILOG
+RESULT = re.compile(r"^vectors (\d+) errors (\d+)$")
+MISMATCH = re.compile(r"^mismatch ISO=[01] SEL33=[01] TXD=[01]{8} PAD_IN=[01]{8}: TXN=[01x]{8} RXD=[01x]{8}$")
+
+
+def simulate_block(netlist, tmp_path):
+    """Vectors and errors of the function testbench on a netlist, with the committed cell models."""
+    for program in ("iverilog", "vvp"):
+        assert shutil.which(program), f"{program} is not on PATH"
+    models = [str(ROOT / "views" / "verilog" / f"{cell}.v") for cell in ("INV_X1", "LSUP_X1", "LSDN_X1", "ISOLO_X1")]
+    # The netlist carries no timescale, so it is given the models' own.
+    timed = tmp_path / "central_timed.v"
+    timed.write_text("`timescale 1ns/1ps\n" + Path(netlist).read_text())
+    compiled = tmp_path / "central.vvp"
+    done = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", str(compiled), *models, str(timed),
+                           str(CASES / "central_tb.v")], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and not done.stderr.strip(), done.stdout + done.stderr
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    result, mismatches = None, 0
+    for line in done.stdout.splitlines():
+        if match := RESULT.match(line):
+            assert result is None, "the testbench printed two results"
+            result = int(match.group(1)), int(match.group(2))
+        elif MISMATCH.match(line):
+            mismatches += 1
+        elif "$finish called" not in line:
+            raise AssertionError(f"unread line of the testbench: {line!r}")
+    assert result is not None, "the testbench printed no result"
+    return result, mismatches
+
+
+def test_central_block_function(tmp_path):
+    (vectors, errors), _ = simulate_block(ROOT / "block" / "central.v", tmp_path)
+    assert (vectors, errors) == (2048, 0)
+
+
+def test_routed_block_function(tmp_path):
+    routed = BLOCK / "central.v"
+    assert routed.is_file(), "build/block/central.v is missing: run make block"
+    # The routed netlist holds TAP and fillers, whose models have no ports.
+    models = tmp_path / "physical.v"
+    models.write_text("".join(f"module {cell} ();\nendmodule\n" for cell in ("TAP", "FILL1", "FILL2", "FILL4")))
+    text = routed.read_text()
+    netlist = tmp_path / "central.v"
+    netlist.write_text(models.read_text() + text)
+    (vectors, errors), _ = simulate_block(netlist, tmp_path)
+    assert (vectors, errors) == (2048, 0)
+
+
+def test_clamp_fed_before_the_inverter_is_caught(tmp_path):
+    text = (ROOT / "block" / "central.v").read_text()
+    old = "ISOLO_X1 tx_iso3 (.A(tx_hn[3])"
+    assert text.count(old) == 1
+    netlist = tmp_path / "central.v"
+    netlist.write_text(text.replace(old, "ISOLO_X1 tx_iso3 (.A(tx_h[3])"))
+    (vectors, errors), mismatches = simulate_block(netlist, tmp_path)
+    assert vectors == 2048 and errors == 1024 and mismatches == 10

@@ -297,7 +297,7 @@ Each lane shifts TXD[i] up with LSUP_X1, inverts it with INV_X1 and clamps it wi
 
 The flow stops with an error on any detailed-route violation, any site that no instance covers (block/checks.tcl counts them row by row, after check_placement), and any instance that check_power_grid finds off VDD33, VDD12 or VSS. The antenna count is printed, not judged. block/merge_gds.py then reads the routed DEF in KLayout with the kit's layer map and our cells' GDS over the LEF macros, and nuxio/blocknetlist.py holds the routed netlist to block/central.v, so that an instance dropped, added or reconnected by the flow stops `make block`. Taps, fillers and the supply ports aside, the two netlists must be equal.
 
-tests/test_block.py runs patched copies of the flow: one FILL1 removed must stop it with one empty site, pdngen without -skip_trim and a shifter held at the start of a row must stop it in check_power_grid, and the same shifter with -skip_trim must pass.
+tests/test_block.py runs patched copies of the flow: one FILL1 removed must stop it with one empty site, pdngen without -skip_trim and a shifter held at the start of a row must stop it in check_power_grid, and the same shifter with -skip_trim must pass. It also simulates block/central.v and the routed netlist in Icarus Verilog with the committed cell models (tests/cases/block/central_tb.v), over every TXD pattern with PAD_IN equal to it and to its complement, at both levels of ISO and SEL33 (2,048 vectors). A copy whose clamp tx_iso3 is fed before its inverter fails on the 1,024 vectors with ISO low.
 
 In `make block` on commit 4f324a5, tapcell placed 18 TAP and filler placement 168 fillers (223 instances in all). The 37 cells take 1,422 um2 of the 2,903 um2 core (49 %). The detailed router ended with no violation, check_antennas found none, and OpenROAD's steps took about 4 s. The routed DEF is the same with 1, 2 and 8 threads. `signoff run` passed the check routed on commit cb0964a: the kit's DRC deck found nothing in the merged GDS, and LVS matched its 370 devices.
 
