@@ -596,18 +596,6 @@ def measure(corner, block, folder, netlists=None, extracted=energy.EXTRACTED, he
     return found, report
 
 
-def setting(args):
-    """Corner, netlists, run folder, header and .spiceinit: signoff's, else the arguments'."""
-    given = energy.signoff_setting()
-    if given:
-        return given
-    table = spice.corners()
-    if args.corner not in table:
-        raise BlockTimingError(f"no corner {args.corner} in {spice.LIMITS}")
-    folder = Path(args.out) if args.out else ROOT / "build" / "blocktiming" / args.corner
-    return table[args.corner], None, folder, None, None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="OpenSTA timing of the routed central block, and its worst setup "
                                                  "path in ngspice")
@@ -617,7 +605,7 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder outside signoff (default build/blocktiming/CORNER)")
     args = parser.parse_args(argv)
     try:
-        corner, netlists, folder, header, spiceinit = setting(args)
+        corner, netlists, folder, header, spiceinit = energy.bench_setting(args, "blocktiming")
         found, report = measure(corner, args.block, folder, netlists, args.extracted, header, spiceinit)
     except spice.SpiceError as error:
         print(f"blocktiming: {error}", file=sys.stderr)

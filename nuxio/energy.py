@@ -349,8 +349,11 @@ def bench_setting(args, bench_name, netlists=None):
     if args.corner not in table:
         raise EnergyError(f"no corner {args.corner} in {spice.LIMITS}")
     corner = table[args.corner]
-    netlists = netlists or extracted_netlists(args.cell, args.extracted)
-    folder = Path(args.out) if args.out else ROOT / "build" / bench_name / args.cell / corner.name
+    # A bench of a whole block has no cell argument, and reads its cells' netlists from args.extracted itself.
+    cell = getattr(args, "cell", None)
+    if cell is not None:
+        netlists = netlists or extracted_netlists(cell, args.extracted)
+    folder = Path(args.out) if args.out else ROOT / "build" / bench_name / (cell or "") / corner.name
     return corner, netlists, folder, None, None
 
 
