@@ -317,10 +317,10 @@ The worst setup path is also run in ngspice. sg13g2_inv_1 on VDD12 drives the st
 
 | corner | setup slack | hold slack | OpenSTA path delay | ngspice path delay |
 |---|---|---|---|---|
-| typ | 3.0039 ns | 6.2887 ns | 0.9961 ns | 1.0058 ns |
-| slow | 2.3248 ns | 6.4529 ns | 1.6752 ns | 1.6928 ns |
+| typ | 3.0011 ns | 6.2885 ns | 0.9989 ns | 1.0086 ns |
+| slow | 2.3204 ns | 6.4526 ns | 1.6796 ns | 1.6972 ns |
 
-The worst setup path runs from TXD[2] (falling) through tx_up2, tx_inv2 and tx_iso2 to TXN[2] at both corners, and the worst hold path from PAD_IN[7] through rx_dn7 to RXD[7]. The figures are those of the bench on commit 0259d0d.
+The worst setup path runs from TXD[2] (falling) through tx_up2, tx_inv2 and tx_iso2 to TXN[2] at both corners, and the worst hold path from PAD_IN[7] through rx_dn7 to RXD[7]. The figures are those of the bench on commit c0ae309, with the block that `make block` routed with the VDD12 rail centred on track 6.
 
 ## Sign-off
 
