@@ -89,7 +89,7 @@ The four cases were found by reading the plan. R4 follows from the stage budgets
      - With the core off, a floating shifter output drives ungated lane gates and the LSDN VDD33 stages. As its input was swept across the rail, INV_X1 drew a peak of 85 uA from VDD33 at typ, 100 uA at cold, 124 uA at skew, 106 uA at fast and 147 uA at fast_cold. The isolated outputs still hold and every per-cell row passes while the always-on supply feeds hundreds of microamps.
      - degrades the core-off figure
      - TXD, OE and SEL33 are to be shifted by enable-gated shifters (EN_N = ISO) in the lanes, with the plain LSUP cells kept for an always-powered test path. A whole-block row limits the VDD33 current to 1 uA with VDD12 = 0 V and ISO = 1 at every corner.
-     - Row ``block_coreoff_current`` in signoff/nuxio.limits.toml. The lanes and their core-off bench are not built yet (pending ``nuxio:spec:block_coreoff_current``).
+     - Row ``block_coreoff_current`` in signoff/nuxio.limits.toml. The lanes and their core-off bench are not built yet, and the central block, which stands in, fails the row (pending ``nuxio:spec:block_coreoff_current``).
    * - R2
      - The only skewed corner was sf, which raises an inverter's threshold. The fs skew lowers it and stood in no row. INV_X1's switching point fell to 0.460 of VDD12 and 0.395 of VDD33 at fs, -40 C, below the lowest of the six corners of the plan (0.470 and 0.406, at fast_cold).
      - may break the receive window

@@ -479,7 +479,9 @@ def cell_page(name, libraries, energies, leak, devices, run, flips=None, table=N
                       f"{listed([f'{pin} low' for pin in cell.states])}, with {load * 1000:g} fF on the output. "
                       "The threshold is the input level at which the output switches, given in V and as a share "
                       "of the mode's own supply (VDD33 or VDD12). Delays run from the input's 50 % point to the "
-                      "output's 50 % point.", "",
+                      "output's 50 % point. A is driven by INV_X1 on VDD33 in the 3.3 V mode and by "
+                      f"{KIT_INVERTER} on VDD12 in the 1.2 V mode, and a slower edge on A lengthens the 1.2 V-mode "
+                      "delay.", "",
                       "| corner | threshold, 3.3 V mode (V) | share of VDD33 | threshold, 1.2 V mode (V) | "
                       "share of VDD12 | delay, 3.3 V mode, rise / fall (ns) | delay, 1.2 V mode, rise / fall (ns) |",
                       "|---|---|---|---|---|---|---|"]

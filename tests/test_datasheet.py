@@ -494,6 +494,8 @@ def test_lsdn_page_gives_the_receiver_bench_at_every_corner(new_cell_page):
     rows = [line for line in section.splitlines() if line.startswith("| ") and not line.startswith("| corner")]
     assert [row.split("|")[1].strip() for row in rows] == list(TABLE)
     assert "| fs_hot | 1.570 | 0.520 | 0.620 | 0.530 | 0.200 / 0.300 | 0.500 / 0.400 |" in rows
+    assert ("A is driven by INV_X1 on VDD33 in the 3.3 V mode and by sg13g2_inv_1 on VDD12 in the 1.2 V mode, "
+            "and a slower edge on A lengthens the 1.2 V-mode delay.") in section
     assert "## Core off" not in page and "## Flip" not in page
 
 

@@ -283,6 +283,8 @@ block/central.v is the first block of the library, eight lanes built from the ce
 
 Each lane shifts TXD[i] up with LSUP_X1, inverts it with INV_X1 and clamps it with ISOLO_X1, so TXN = !TXD & !ISO. PAD_IN[i] goes through LSDN_X1 to RXD[i]. SEL33 is shifted once by LSUP_X1, and two INV_X1 pairs carry it to the LSDN_X1 of lanes 0 to 3 and 4 to 7. The netlist holds 37 instances (9 LSUP_X1, 8 LSDN_X1, 8 ISOLO_X1, 12 INV_X1).
 
+With VDD12 at 0 V, ISO still holds TXN low, but the LSUP_X1 outputs float and the block draws static current from VDD33 well above the 1000 nA of block_coreoff_current.
+
 ### Flow
 
 `make block` runs block/flow.tcl in OpenROAD, with its settings written from the rule table by nuxio/block.py, and writes build/block:

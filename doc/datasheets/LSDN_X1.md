@@ -59,7 +59,7 @@ The delay of each arc against load at the same slew, from the same Liberty (typ 
 
 ## Receiver
 
-The receiver bench measures LSDN_X1 in both modes, the 3.3 V mode with SEL33 high and the 1.2 V mode with SEL33 low, with 10 fF on the output. The threshold is the input level at which the output switches, given in V and as a share of the mode's own supply (VDD33 or VDD12). Delays run from the input's 50 % point to the output's 50 % point.
+The receiver bench measures LSDN_X1 in both modes, the 3.3 V mode with SEL33 high and the 1.2 V mode with SEL33 low, with 10 fF on the output. The threshold is the input level at which the output switches, given in V and as a share of the mode's own supply (VDD33 or VDD12). Delays run from the input's 50 % point to the output's 50 % point. A is driven by INV_X1 on VDD33 in the 3.3 V mode and by sg13g2_inv_1 on VDD12 in the 1.2 V mode, and a slower edge on A lengthens the 1.2 V-mode delay.
 
 | corner | threshold, 3.3 V mode (V) | share of VDD33 | threshold, 1.2 V mode (V) | share of VDD12 | delay, 3.3 V mode, rise / fall (ns) | delay, 1.2 V mode, rise / fall (ns) |
 |---|---|---|---|---|---|---|
